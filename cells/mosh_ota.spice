@@ -1,0 +1,92 @@
+* mosh_ota: folded-cascode fully differential OTA, 12 uA
+* The unit groups xtail, xsinkp/n and xsrcp/n are typed out by cells/mosh_ota_units.py.
+
+.subckt mosh_ota INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VDD VSS
+
+* tail, 8 uA
+* 24 units of W/L = 1/3 at 1/3 uA, the unit of the bias diode and the CMC replica:
+* repeated, never one wide device, so the narrow-width shift of Vt cancels in the ratios
+xtail1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail5 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail6 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail7 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail8 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail9 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail10 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail11 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail12 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail13 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail14 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail15 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail16 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail17 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail18 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail19 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail20 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail21 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail22 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail23 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail24 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair, body at TAIL
+* W L = 70 um2: 1.3 mV sigma; weak inversion, gm/Id ~ 17; gate load ~ 0.16 pF of the 0.4 pF Cp budget
+* INP drains into the fold under OUTN, so OUTP - OUTN = +A (INP - INN)
+xinp FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xinn FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+
+* folding sinks, 6 uA
+* 6 units of the reference diode (W/L = 1/5, 1 uA); W L = 30 um2 at gm ~ 0.8 gm1: ~0.8 mV input-referred sigma
+xsinkp1 FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp2 FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp3 FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp4 FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp5 FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp6 FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xsinkn1 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn2 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn3 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn4 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn5 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn6 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS cascodes, 2 uA
+* L = 2: 69 dB at ss_hot with an output at 0.6 V (66 dB needed); fold pole far above the 4 MHz crossover
+xncasp OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncasn OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS cascodes, 2 uA
+* W = 8: weak inversion, Vsd(sat) ~ 0.1 V, so a 1.2 V output keeps 75 mV of margin at ss_cold
+xpcasp OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasn OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* branch sources on the CMFB control, 2 uA
+* 6 units of W/L = 1.5/2, the replica's unit; W L = 18 um2 of regular Vt (A_VT 5.9 mV um)
+* at gm ~ 0.38 gm1: 0.5 mV input-referred sigma
+xsrcp1 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcp2 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcp3 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcp4 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcp5 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcp6 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+xsrcn1 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcn2 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcn3 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcn4 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcn5 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcn6 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* wire loads
+Cw_OUTP OUTP VSS 5f
+Cw_OUTN OUTN VSS 5f
+Cw_TAIL TAIL VSS 2f
+Cw_FOLDP FOLDP VSS 2f
+Cw_FOLDN FOLDN VSS 2f
+Cw_SRCP SRCP VSS 2f
+Cw_SRCN SRCN VSS 2f
+
+.ends mosh_ota

@@ -1,0 +1,74 @@
+# Design failures
+
+Each entry is a failure met while building the first circuit, with its cause, the fix and
+the run that showed the fix. Runs are `signoff sim signoff/mosh.toml BENCH --corner CORNER`
+on the schematic unless a scratch deck is named. All dated 2026-12-24.
+
+## OTA folding sinks out of saturation
+- Block: mosh_ota, mosh_bias. Seen: loop bench at tt, sinks 36 mV into triode and the output
+  common mode at 0.72 V.
+- Cause: the VBNC diode sat too low, and a single W = 1 um reference did not match the
+  W = 6 um sinks (narrow-width threshold shift of about 27 mV).
+- Fix: every ratio built from repeated unit devices; cascode biases made as a diode on a
+  long triode device. Loop bench at tt then gave vocm 0.904 V and a 91 mV saturation margin.
+
+## PMOS branch sources at the edge of saturation
+- Block: mosh_bias. Seen: loop bench at tt, 24 mV of margin on the branch sources.
+- Cause: the triode device under the VBPC diode was too short (L = 5 um).
+- Fix: L = 8 um. The next loop run at tt gave 90 mV.
+
+## OTA gain below 66 dB hot with the outputs at VCM +-0.3 V
+- Block: mosh_ota, mosh_bias. Seen: 64.6 dB at ss_hot in a scratch open-loop deck.
+- Cause: an L = 1 um NMOS cascode, and the folding node sitting too high when hot.
+- Fix: NMOS cascode W/L 8/2 and the VBNC triode device as two of L = 12 um. The scratch deck
+  then gave 69.4 dB at ss_hot.
+
+## Common-mode drift guard tripped in the function bench
+- Block: mosh_cmfb. Seen: function bench at tt printed no figure; the output common mode moved
+  1.31 mV over the last warm-up period.
+- Cause: with Cr/(Cr+Cc) = 1/3 an arbitrary starting charge on Cc decays only as (2/3)^n.
+- Fix: Cr = Cc, so the ratio is 1/2. Function bench at tt: 0.13 mV.
+
+## Clock delays too long
+- Block: mosh_clkgen. Seen: clock bench at tt, t_e 13.6 ns, t_no 16.2 ns, hold window
+  2.467 us; ss_cold would have broken the 15 ns and 2.45 us bounds.
+- Cause: delay inverters at L = 4 um take about 6 ns a stage.
+- Fix: L = 2 um (L = 1 um gave t_e 0.94 ns at ff_cold). Clock bench: t_e 3.99 ns at tt,
+  5.96 ns at ss_cold, 2.48 ns at ff_cold.
+
+## On-resistance read 2 % low
+- Block: benches/ron.sp. Seen: a second ammeter on the VCMI side read 196 Ohm where the
+  input side read 187 Ohm at 0.6 V.
+- Cause: the switch's own gate and junction capacitance carries part of the input current.
+- Fix: Ron from the mean of the currents at both ends. Checked on 1 kOhm, 3.3 kOhm and
+  22 kOhm stand-ins: 1004.9, 3327 and 22000 Ohm.
+
+## Summing node pulled below the 150 mV floor
+- Block: mosh_sampler, mosh_bias. Seen: sum bench, lowest SUMx 87.3 mV at ff_cold and
+  147.9 mV at ss_cold.
+- Cause at ff_cold: when PH1 falls, the channel charge of S1's 20 um NMOS lands on the
+  floating bottom plate and pulls SUMx down through Cs, before the flip. Cause at ss_cold:
+  the flip itself kicks SUMx down by 0.33 V times beta at 10 % over-range, and VCMI = VCM/2
+  left too little room.
+- Fix, first attempt: S1 at 10 um NMOS and 30 um PMOS. ff_cold 162 mV, ss_cold still
+  145.8 mV. Second attempt: VCMI from four diode units over one, 0.479 V at ss_cold but
+  0.513 V at ss_hot, close to the 0.52 V bound. Third attempt, kept: three units over one.
+  Sum bench: 168 mV at ss_cold, 191 mV at tt and ff_cold, 208 mV at ss_hot, with VCMI
+  0.473-0.500 V. S1 then reads 514 Ohm mean and 553 Ohm variation at ss_cold (ron bench).
+
+## The first planted ordering fault was not caught
+- Block: tests/faults. Seen: with S3 on PH1 instead of PH1E, function_tt read 0.187 mV at tt
+  against 0.146 mV without the fault.
+- Cause: S3 and S1's NMOS then open together, but S1's PMOS opens on PH1B, an inverter
+  later, so the bottom plate is still released after the summing node.
+- Fix: none to the design. That fault stays listed as a miss in signoff/pending, and a
+  second fault puts S3 on PH2B, which opens after both halves of S1 (top-plate ordering):
+  function_tt reads 14.18 mV at tt and the fault is caught.
+
+## Open observation: VCMI's own dynamics move the gain
+- Block: mosh_bias, mosh_sampler. Seen: function bench at tt, held error -0.146 mV at -0.6 V
+  and +0.130 mV at +0.6 V with the diode-made VCMI; an ideal 0.4856 V source in its place
+  (scratch copy) gives +0.105 and -0.101 mV, the sign of the OTA's finite gain.
+- Cause: not isolated yet. VCMI dips by about 40 mV when S1 closes at the start of track,
+  because the two S3 devices then conduct unequally, and it settles within 1 us.
+- Fix: none yet; every row still holds. To be resolved before the model's agreement row.
