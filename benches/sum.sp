@@ -1,4 +1,4 @@
-MOSH VCMI and the lowest summing node during the flip at +-0.66 V (rows vcmi, sum_floor)
+MOSH VCMI and the lowest summing node over the hold, S1 release and flip, at +-0.66 V (rows vcmi, sum_floor)
 
 * include
 .include cells/mosh_top.spice

@@ -92,8 +92,9 @@ of each finding.
        delay and S4 shorts the outputs a few ns later. A SAR that samples on the same CLK
        edge and opens its switch after S4 closes loses several LSB into S4.
      - high
-     - The interface rule is stated in ``mosh_top``'s port description and the datasheet:
-       the SAR's sampling switch must be open before CLK rises. The clock bench prints the
-       time from CLK rising to S2 starting to open (``t_out_valid_ns``) and to S4 starting
-       to close (``t_reset_ns``).
-     - ``benches/clock.sp``
+     - The interface rule is stated in ``mosh_top``'s port description and the README's
+       interface section: the SAR's sampling switch must be open before CLK rises. The
+       clock bench prints the time from CLK rising to S2 starting to open
+       (``t_out_valid_ns``, 0.13-0.25 ns over the corners) and to S4 starting to close
+       (``t_reset_ns``, 5.0-13.9 ns), and the row keeps the first from going negative.
+     - row ``output_valid`` (``benches/clock.sp``)

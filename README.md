@@ -57,6 +57,34 @@ schematic with junction areas and estimated wire loads, at every corner. It is c
 `make results RUN="..."` (scripts/readme_results.py) after `make test`.
 
 <!-- results: begin -->
+Whole run: `make test` (`signoff run signoff/mosh.toml`) on a clean clone of commit 19236d0, 2026-12-24, SIGNOFF OPEN; schematic with junction areas and estimated wire loads, every corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1464 | mV | tt | 0.1464 | 0.1464 | met on the schematic |
+| the same held-output error at every corner | at most 2.3 | 0.2475 | mV | ss_cold | 0.1178 | 0.2475 | met on the schematic |
+| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.244 | mV | ss_cold | 0.1118 | 0.244 | met on the schematic |
+| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 234.13 | uV | ff_cold | 87.702 | 234.13 | met on the schematic |
+| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.0079125 | % | tt | 0.0012924 | 0.0079125 | met on the schematic |
+| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 2.0892 | mV | tt, sigma of 30 samples | 2.0892 | 2.0892 | met on the schematic |
+| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0035 | mV | ff_cold | 0.0002 | 0.0035 | met on the schematic |
+| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 84.965 | deg | ff_cold | 84.965 | 85.49 | met on the schematic |
+| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 87.482 | deg | ss_cold | 87.482 | 89.044 | met on the schematic |
+| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 15.501 | uA | tt | 15.501 | 15.501 | met on the schematic |
+| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 |  | dB |  |  |  | not measured |
+| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 |  | uV |  |  |  | not measured |
+| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 0.000275 | mV | ff_cold temp=125 | 5e-05 | 0.000275 | met on the schematic (stretch) |
+| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 |  | uV |  |  |  | not measured (stretch) |
+| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 6.5078 | mV | ff_cold | 0.942 | 6.5078 | met on the schematic |
+| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.482 | ns | ff_cold | 2.482 | 6.544 | met on the schematic |
+| later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 3.02 | ns | ff_cold | 3.02 | 8.4 | met on the schematic |
+| time PH2 stays above 90 % in one hold | at least 2.45 | 2.4843 | us | ss_hot | 2.4843 | 2.4941 | met on the schematic |
+| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 513.82 | Ohm | ss_cold | 173.41 | 513.82 | met on the schematic |
+| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 553.47 | Ohm | ss_cold | 11.606 | 553.47 | met on the schematic |
+| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3729.4 | Ohm | ss_cold | 818.75 | 3729.4 | met on the schematic |
+| S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met on the schematic |
+| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.49959 | V | ss_hot | 0.47327 | 0.49959 | met on the schematic |
+| lowest SUMP or SUMN during the flip with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 168.1 | mV | ss_cold | 168.1 | 208.43 | met on the schematic |
 <!-- results: end -->
 
 Rows that are not met, and parts of the specification not built yet, are in
@@ -102,7 +130,9 @@ the run named, `signoff sim signoff/mosh.toml BENCH --corner tt` of 2026-12-24.
 ## The technique, measured
 
 The early phase is what keeps the input switches' charge off the sample. The function bench
-at tt (schematic, 2026-12-24) reads the largest held error over -0.6, 0 and +0.6 V as:
+at tt (`signoff sim signoff/mosh.toml function --corner tt`, schematic, 2026-12-24, on the
+design and on copies with each fault patch applied) reads the largest held error over -0.6,
+0 and +0.6 V as:
 
 | S3 driven by | order at the sampling edge | held error |
 |---|---|---|
