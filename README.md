@@ -57,7 +57,7 @@ schematic with junction areas and estimated wire loads, at every corner. It is c
 `make results RUN="..."` (scripts/readme_results.py) after `make test`.
 
 <!-- results: begin -->
-Whole run: `make test` (`signoff run signoff/mosh.toml`) on a clean clone of commit 19236d0, 2026-12-24, SIGNOFF OPEN; schematic with junction areas and estimated wire loads, every corner.
+Whole run: `make test` (`signoff run signoff/mosh.toml`) on a clean clone of commit 7394cb8, 2026-12-24, SIGNOFF OPEN; schematic with junction areas and estimated wire loads, every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,12 +79,13 @@ Whole run: `make test` (`signoff run signoff/mosh.toml`) on a clean clone of com
 | PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.482 | ns | ff_cold | 2.482 | 6.544 | met on the schematic |
 | later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 3.02 | ns | ff_cold | 3.02 | 8.4 | met on the schematic |
 | time PH2 stays above 90 % in one hold | at least 2.45 | 2.4843 | us | ss_hot | 2.4843 | 2.4941 | met on the schematic |
+| CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.13 | ns | ff_cold | 0.13 | 0.25 | met on the schematic |
 | S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 513.82 | Ohm | ss_cold | 173.41 | 513.82 | met on the schematic |
 | S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 553.47 | Ohm | ss_cold | 11.606 | 553.47 | met on the schematic |
 | S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3729.4 | Ohm | ss_cold | 818.75 | 3729.4 | met on the schematic |
 | S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met on the schematic |
 | the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.49959 | V | ss_hot | 0.47327 | 0.49959 | met on the schematic |
-| lowest SUMP or SUMN during the flip with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 168.1 | mV | ss_cold | 168.1 | 208.43 | met on the schematic |
+| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 168.1 | mV | ss_cold | 168.1 | 208.43 | met on the schematic |
 <!-- results: end -->
 
 Rows that are not met, and parts of the specification not built yet, are in
