@@ -1,21 +1,24 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits were built: a first round on ordinary
-operation, limits and budgets (DR-1 to DR-13), and a second reading of the plan against
-the specification (SR-1). Each case below was worked through on the plan; the last column
-names the bench, row or run that now covers it. ``docs/review.md`` keeps the current status
-of each finding.
+The plan was reviewed before circuits were built: a first round on ordinary operation,
+limits and budgets (DR-1 to DR-13) and a second reading of the plan against the
+specification (SR-1). The first circuit was then reviewed as built (RV-1 to RV-6), and the
+plan for the drawn core and the model was read against it (RV-7 to RV-11). Each case below
+was worked through on the plan or on the circuit. The last two columns name the bench, row,
+test or run that covers the fix and where it stands. "Covered" means that the bench runs in
+``make test`` at every corner and its row is judged; "later" names the step that brings it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 40 8 30 14
+   :widths: 7 32 7 26 16 12
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - DR-1
      - In hold SUMx and CMC have no DC path, so an AC deck linearises an amplifier whose
        outputs sit at a rail and reads a false phase margin.
@@ -23,7 +26,9 @@ of each finding.
      - Fixtures open at the loop's frequencies hold SUMx at VCMI and each Cc at
        VCM - VBCM; the deck prints the operating point and withholds figures when a device
        is out of saturation or the loop is not negative.
-     - ``benches/loop.sp``
+     - ``benches/loop.sp``: output common mode, smallest saturation margin and loop sign
+       printed beside ``pm_deg``
+     - covered
    * - DR-2
      - Transients start with Cc far from its steady charge; with Cr = Cc/4 the output common
        mode is still 0.13-0.17 V off after 8 periods.
@@ -31,70 +36,162 @@ of each finding.
      - Cr/(Cr+Cc) of at least 0.3 (built: 0.5), ``.ic`` at VCM, 12 warm-up periods and a
        1 mV drift guard in every transient bench.
      - every transient bench; row ``startup``
+     - covered
    * - DR-3
      - With the OTA's sign unstated, wiring SUMP to INP closes a positive loop in hold.
      - high
      - Sign convention stated; ``mosh_top`` wires SUMP to INN.
      - ``benches/loop.sp`` sign check; row ``function_tt``
+     - covered
    * - DR-4
      - At ss_cold the PMOS half alone releases S1 above 0.8 V a side; a check on PH1 alone
        misses PH1B opening before PH1E.
      - high
      - Complements made from their own true phases; t_e and t_no measured on both halves.
-     - rows ``early_gap``, ``non_overlap``
+     - rows ``early_gap``, ``non_overlap``, ``hold_window``
+     - covered
    * - DR-5
      - The model had no source for the transistor offset at the 0 V level.
      - medium
      - The model takes its offset from a zero-input simulation of sampler and OTA.
-     - model step (pending)
+     - row ``model_agreement``
+     - later: the model step
    * - DR-6
      - Regular-Vt transmission gates are off at VCM at ss_cold.
      - high
      - LVT devices for S1, S2, S4, sized from a Ron(v) sweep at ss_cold.
-     - rows ``s1_ron_mean``, ``s1_ron_variation``
+     - rows ``s1_ron_mean``, ``s1_ron_variation``, ``s2_ron``, ``s4_ron``; row ``sndr``
+     - covered; ``sndr`` later
    * - DR-7
      - A regular-Vt PMOS pair leaves no tail headroom at ss_cold.
      - high
      - pfet_01v8_lvt pair, tail of at least 0.2 V at ss_cold.
-     - ``benches/loop.sp`` saturation margin at ss_cold
+     - ``benches/loop.sp`` saturation margin at ss_cold; every row at ss_cold
+     - covered
    * - DR-8
      - The offset budget left out the PMOS sources and the 1/beta factor.
      - medium
      - Budget restated per device group; sizes follow it.
-     - row ``offset_sigma``
+     - row ``offset_sigma`` (30 fixed-seed samples at tt)
+     - covered
    * - DR-9
      - A threshold-made VCMI falls to 0.35 V at ss_hot, so the flip drives SUMx near 0.1 V.
      - medium
      - VCMI from VCM by a ratio of diode units; SUMx floor of 150 mV at 10 % over-range.
      - rows ``vcmi``, ``sum_floor``
+     - covered
    * - DR-10
      - The common-mode loop was judged in hold only; in track its crossover is higher.
      - medium
      - cm_pm_deg printed and judged in both configurations.
      - row ``cm_phase_margin``
+     - covered
    * - DR-11
      - Slew, noise and current budgets were inconsistent.
      - medium
      - Tail 8 uA, branches 2 uA, slew of 0.6 V/us a side, noise split restated.
-     - row ``settling``; noise with the model (pending)
+     - row ``settling``; row ``noise``
+     - covered for settling; noise later
    * - DR-12
      - The core with full-size dummies did not fit the area.
      - low
      - Narrow capm dummy strips, core within 130 x 100 um.
-     - layout step (pending)
+     - ``signoff/core.toml`` (area figure)
+     - covered
    * - DR-13
      - After a long clock stop at 125 C, CMC has leaked and the first samples are wrong.
      - low
      - The datasheet states the dummy samples needed after a stop, from a recorded run.
-     - datasheet step (pending)
+     - datasheet
+     - later: the datasheet step
    * - SR-1
      - The held output is released as soon as CLK rises: S2 starts to open within a gate
        delay and S4 shorts the outputs a few ns later. A SAR that samples on the same CLK
        edge and opens its switch after S4 closes loses several LSB into S4.
      - high
      - The interface rule is stated in ``mosh_top``'s port description and the README's
-       interface section: the SAR's sampling switch must be open before CLK rises. The
-       clock bench prints the time from CLK rising to S2 starting to open
-       (``t_out_valid_ns``, 0.13-0.25 ns over the corners) and to S4 starting to close
-       (``t_reset_ns``, 5.0-13.9 ns), and the row keeps the first from going negative.
-     - row ``output_valid`` (``benches/clock.sp``)
+       interface section: the SAR's sampling switch must be open before CLK rises.
+     - row ``output_valid`` (``benches/clock.sp`` prints ``t_out_valid_ns`` and
+       ``t_reset_ns``)
+     - covered
+   * - RV-1
+     - With reltol = 1e-4 the held outputs at the outer dc levels scatter by 100-200 uV from
+       level to level, so the 17-level residual (119-210 uV) measured the simulator.
+     - high
+     - Tolerances chosen where every precision figure has converged, shown by one recorded
+       run at the next tighter setting; the same setting in every configuration.
+     - ``doc/accuracy.md``; every row
+     - covered
+   * - RV-2
+     - The dc bench fitted merged points: ``compose`` read "a -b" as a - b, and at ff, 1.62 V,
+       125 C the bench printed 74984 uV and 1.86 % with every level within 62 uV.
+     - high
+     - The deck writes its 17 pairs at full precision; ``model/fit.py`` splits them as the
+       bench's post script.
+     - ``tests/test_fit.py``; rows ``residual``, ``gain_error``
+     - covered
+   * - RV-3
+     - A small start-up error (0.0615 mV at ff, 1.62 V, 125 C) read as not measured.
+     - medium
+     - ``as_printed`` on every bench whose figure can fall far below its limit.
+     - row ``startup`` at the crossings
+     - covered
+   * - RV-4
+     - VCM fed 0.43 uA DC into the VCMI divider and no row counted it.
+     - medium
+     - The supply bench adds the current drawn from VCM to ``idd_ua`` and prints
+       ``vcm_load_ua``; the interface table states VCM's load.
+     - row ``supply_current``
+     - covered
+   * - RV-5
+     - VCMI was 0.532 V at ff, 1.62 V, 125 C, above its 0.42-0.52 V window.
+     - medium
+     - Mended at its cause in ``mosh_bias``; the crossing is kept as a row.
+     - ``doc/crossings.md``; rows ``vcmi``, ``vcmi_hot_low_supply``
+     - covered
+   * - RV-6
+     - Two document folders held review tables.
+     - low
+     - One folder, ``doc/``.
+     - the repository
+     - covered
+   * - RV-7
+     - With the layout key the rows simulate the extraction, so a fault patched into the
+       sampler's netlist changes nothing and the faults group fails.
+     - high
+     - The sampler's faults are planted where they still act (the layout script or a block
+       that stays schematic); the faults group runs in the change that adds the layout key.
+     - faults of ``signoff/mosh.toml`` and ``signoff/core.toml``
+     - covered
+   * - RV-8
+     - A SUMx-to-OUTx capacitance is extra feedback in hold that the loop does not divide
+       down: 1 fF is -0.033 % of gain, about -200 uV at +0.6 V.
+     - high
+     - SUMx shielded from OUTx and the phases in the drawn core; the extracted same-side
+       and cross-side capacitances are printed beside beta; the model takes the term from the
+       simulated netlist.
+     - ``layout/core_caps.py``; ``doc/layout.md``; row ``model_agreement``
+     - covered for the core; the model later
+   * - RV-9
+     - A dummy MIM with a floating plate is an extra device in LVS; touching dummy strips
+       fail Magic's capm.7; units on different bottom plates need a 1.48 um capm gap.
+     - medium
+     - Four separate dummy rectangles with their plates on VSS, 1.48 um between units on
+       different bottom plates.
+     - drc and lvs of ``signoff/core.toml``
+     - covered
+   * - RV-10
+     - An offset sigma inside the model would rerun 30 mismatch transients at every corner.
+     - medium
+     - The model carries no offset sigma; the datasheet quotes ``offset_sigma`` from the
+       same run's table.
+     - CI time of the model step
+     - later: the model step
+   * - RV-11
+     - A 1 GOhm fixture's current noise through Cs dominates a noise estimate (216 uV a side
+       from 1 Hz).
+     - medium
+     - Noise decks use 1 TH inductor fixtures or noiseless resistors, integrate from fs/N and
+       print the total's move when that start moves a decade.
+     - row ``noise``
+     - later: the model step

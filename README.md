@@ -154,9 +154,8 @@ factor of six.
 | benches/ | ngspice decks, one per figure family, and the SAR array (sar_load.spice) |
 | signoff/ | the locked limits, the configuration, the pending list |
 | tests/faults/ | planted-bug patches |
-| docs/ | the review table, design failures |
 | scripts/ | copies signoff's table of results into this README |
-| doc/ | the design review of the plan |
+| doc/ | the design review with the status of each finding, design failures |
 
 The repeated unit devices of mosh_ota (tail, folding sinks, branch sources) are typed out by
 `cells/mosh_ota_units.py`, and the input staircase of `benches/dc.sp` by
