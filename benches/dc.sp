@@ -1,4 +1,4 @@
-MOSH DC transfer: 17 held levels across +-0.6 V, straight-line fit (rows residual, gain_error)
+MOSH DC transfer: 17 held levels across +-0.6 V, split by model/fit.py (rows residual, gain_error)
 
 * include
 .include cells/mosh_top.spice
@@ -44,54 +44,44 @@ tran 5n 145u
 let vout = v(OUTP) - v(OUTN)
 let vin = v(SRCP) - v(SRCN)
 
-* common-mode drift over the last warm-up period, read in track
+* common-mode drift over the last warm-up period, read in track where S4 shorts the outputs
 meas tran cm11 find v(OUTP) at=57.48u
 meas tran cm10 find v(OUTP) at=52.48u
 let cm_drift_mv = 1e3*abs(cm11 - cm10)
+let vocm_err_mv = 1e3*abs(cm11 - 0.9)
 echo "cm_drift_mv_last_warmup = $&cm_drift_mv"
-set drift_ok = 0
-if cm_drift_mv < 1
-  set drift_ok = 1
-end
 
 * held output at the end of each measured hold, input at its sampling instant
+* Both are interpolated here, since meas keeps only 7 digits (0.1 uV at 0.6 V).
+let input_v = vector(17)
+let held_v = vector(17)
 let k = 0
 while k < 17
   let t_held = 65e-6 + k*5e-6 - 20e-9
   let t_sampled = 62.5e-6 + k*5e-6
-  meas tran vo find vout at=$&t_held
-  meas tran vi find vin at=$&t_sampled
-  if k = 0
-    set held = $&vo
-    set level = $&vi
-  else
-    set held = ( $held $&vo )
-    set level = ( $level $&vi )
-  end
+  let before = time lt t_held
+  let n = mean(before)*length(before) - 1
+  let held_v[k] = vout[n] + (vout[n+1] - vout[n])*(t_held - time[n])/(time[n+1] - time[n])
+  let before = time lt t_sampled
+  let n = mean(before)*length(before) - 1
+  let input_v[k] = vin[n] + (vin[n+1] - vin[n])*(t_sampled - time[n])/(time[n+1] - time[n])
   let k = k + 1
 end
 
-* least-squares line through the 17 points
-setplot new
-compose y values $held
-compose x values $level
-let xm = mean(x)
-let ym = mean(y)
-let slope = mean((x - xm)*(y - ym))/mean((x - xm)*(x - xm))
-let intercept = ym - slope*xm
-let residual_uv = 1e6*vecmax(abs(y - intercept - slope*x))
-let gain_error_pct = 100*abs(slope - 1)
-let offset_mv = 1e3*intercept
-echo "held_levels_v = $held"
-echo "input_levels_v = $level"
-
-* figures
-if $drift_ok = 1
-  echo "residual_uv = $&residual_uv"
-  echo "gain_error_pct = $&gain_error_pct"
-  echo "offset_mv = $&offset_mv"
+* pairs at full precision for model/fit.py; none while the common mode still drifts
+if cm_drift_mv < 1
+  set tranplot = $curplot
+  setplot new
+  let input_v = {$tranplot}.input_v
+  let held_v = {$tranplot}.held_v
+  setscale input_v
+  set numdgt=12
+  set wr_singlescale
+  wrdata dc_pairs.txt held_v
+  setplot $tranplot
+  echo "vocm_err_mv = $&vocm_err_mv"
 else
-  echo "common-mode drift above 1 mV over the last warm-up period: no figure"
+  echo "common-mode drift above 1 mV over the last warm-up period: no pairs, no figure"
 end
 .endc
 .end
