@@ -4,14 +4,27 @@ CONFIG := signoff/mosh.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: sim test pending results clean
+.PHONY: sim accuracy test pytest pending results clean
 
 # one bench at one corner (default: the whole circuit at typical)
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# whole sign-off, then the open items; fails on SIGNOFF FAIL or ERROR
-test:
+# the same with other simulator options, on a copy of the configuration outside signoff/
+# (doc/accuracy.md), e.g. make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=ss_cold
+OPTIONS ?= reltol=1e-6
+NAME ?= tighter
+accuracy:
+	mkdir -p build/accuracy
+	sed 's/^options = .*/options = "$(OPTIONS)"/' $(CONFIG) > build/accuracy/$(NAME).toml
+	signoff sim build/accuracy/$(NAME).toml $(BENCH) --corner $(CORNER)
+
+# the project's own Python tests; pytest exits 5 when it collects nothing, which fails too
+pytest:
+	python3 -m pytest -q tests
+
+# Python tests, whole sign-off, then the open items; fails on a test, SIGNOFF FAIL or ERROR
+test: pytest
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending: rows and parts not met or not built yet =="; \
 	cat signoff/pending; \
