@@ -3,8 +3,9 @@
 CONFIG := signoff/mosh.toml
 BENCH ?= function
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim accuracy test pytest pending results clean
+.PHONY: sim accuracy test pytest layout layout-png crossings pending results clean
 
 # one bench at one corner (default: the whole circuit at typical)
 sim:
@@ -23,9 +24,25 @@ accuracy:
 pytest:
 	python3 -m pytest -q tests
 
-# Python tests, whole sign-off, then the open items; fails on a test, SIGNOFF FAIL or ERROR
-test: pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# the drawn sampling core, from its script: build/gds/mosh_sampler.gds
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/mosh_sampler.py
+
+# picture of the drawn core for the docs (committed)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/mosh_sampler.gds doc/plots/mosh_sampler_layout.png
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI (doc/crossings.md)
+crossings: layout
+	signoff run crossings/crossings.toml --only spec
+
+# Python tests, the core drawn, both configurations whole, then the open items;
+# fails on a test, or if either configuration says SIGNOFF FAIL or ERROR
+test: pytest layout
+	@status=0; \
+	signoff run signoff/core.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending: rows and parts not met or not built yet =="; \
 	cat signoff/pending; \
 	exit $$status

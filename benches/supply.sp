@@ -1,4 +1,4 @@
-MOSH supply current, averaged over four clock periods in steady operation (row supply_current)
+MOSH supply current with VCM's load, averaged over four clock periods in steady operation (row supply_current)
 
 * include
 .include cells/mosh_top.spice
@@ -11,6 +11,9 @@ MOSH supply current, averaged over four clock periods in steady operation (row s
 Vdd VDD 0 {vdd}
 Vcm VCM 0 {vcm}
 Ibias VDD IBIAS 1u
+
+* ammeter on the VCM pin alone; the input drivers return through VCM outside it
+Vcmload VCM VCMPIN 0
 
 * clock: 200 kHz, track while CLK is high; the driver is the SAR's logic, on a supply of its own
 Vdrv VDRV 0 {vdd}
@@ -30,12 +33,12 @@ xsarp OUTP 0 sar_load
 xsarn OUTN 0 sar_load
 
 * circuit
-xdut VDD 0 INP INN OUTP OUTN CLK IBIAS VCM mosh_top
+xdut VDD 0 INP INN OUTP OUTN CLK IBIAS VCMPIN mosh_top
 .ic v(OUTP)=0.9 v(OUTN)=0.9
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) i(Vdd)
+save v(OUTP) v(OUTN) i(Vdd) i(Vcmload)
 tran 5n 80u
 
 * common-mode drift over the last warm-up period, read in track
@@ -47,11 +50,29 @@ echo "cm_drift_mv_last_warmup = $&cm_drift_mv"
 * average over whole periods; the bench's bias current is drawn from VDD and counts
 let idd = -i(Vdd)
 meas tran idd_avg avg idd from=60u to=80u
-let idd_ua = 1e6*idd_avg
+
+* VCM's load: its reference buffer runs from the same supply, so its average counts too
+let ivcm = i(Vcmload)
+meas tran ivcm_avg avg ivcm from=60u to=80u
+let ivcm_abs = abs(ivcm)
+meas tran ivcm_peak max ivcm_abs from=60u to=80u
+let vcm_load_ua = 1e6*ivcm_avg
+let vcm_peak_ua = 1e6*ivcm_peak
+let idd_ua = 1e6*(idd_avg + ivcm_avg)
+
+* charge VCM delivers in the hold of one period (Cr refresh) and in its track
+meas tran qvcm_hold integ ivcm from=72.5u to=75u
+meas tran qvcm_track integ ivcm from=75u to=77.5u
+let vcm_hold_charge_fc = 1e15*qvcm_hold
+let vcm_track_charge_fc = 1e15*qvcm_track
+echo "vcm_peak_ua = $&vcm_peak_ua"
+echo "vcm_hold_charge_fc = $&vcm_hold_charge_fc"
+echo "vcm_track_charge_fc = $&vcm_track_charge_fc"
 
 * figures
 if cm_drift_mv < 1
   echo "idd_ua = $&idd_ua"
+  echo "vcm_load_ua = $&vcm_load_ua"
 else
   echo "common-mode drift above 1 mV over the last warm-up period: no figure"
 end

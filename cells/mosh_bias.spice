@@ -37,13 +37,27 @@ xprtail1 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.5
 xprtail2 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrsink VBCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCMI from VCM by ratio: diodes of one kind, each well with body at source
-* three units on top, one below: VCM/2 + (n kT/q) ln(3)/2 in weak inversion, so the flip
-* at 10 % over-range leaves SUMx above 150 mV at ss_cold and VCMI stays under 0.52 V at ss_hot
-xpcmtop1 VCMI VCMI VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcmtop2 VCMI VCMI VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcmtop3 VCMI VCMI VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcmbot VSS VSS VCMI VCMI sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCMI from VCM by a resistor ratio, 9/17 of VCM (0.476 V) at every corner
+* A diode ratio only holds in weak inversion, and the lvt threshold spans 0.13-0.66 V over
+* the corners. 17 equal high-po units of about 53 kOhm, 1 uA from VCM, 212 kOhm at VCMI.
+* Their poly-to-substrate capacitance stands in for the chain's inner wire loads.
+xrcmtop1 VCM RCT1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop2 RCT1 RCT2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop3 RCT2 RCT3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop4 RCT3 RCT4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop5 RCT4 RCT5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop6 RCT5 RCT6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop7 RCT6 RCT7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmtop8 RCT7 VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot1 VCMI RCB1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot2 RCB1 RCB2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot3 RCB2 RCB3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot4 RCB3 RCB4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot5 RCB4 RCB5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot6 RCB5 RCB6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot7 RCB6 RCB7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot8 RCB7 RCB8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot9 RCB8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * 1 pF decoupling against the summing-node switches' charge
 xcdec VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -81,6 +81,10 @@ xsrcn5 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3
 xsrcn6 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * wire loads
+* SUMx wire from the drawn sampler to the input pair (estimate, kept here since the
+* sampler is simulated from its extraction)
+Cw_INP INP VSS 5f
+Cw_INN INN VSS 5f
 Cw_OUTP OUTP VSS 5f
 Cw_OUTN OUTN VSS 5f
 Cw_TAIL TAIL VSS 2f

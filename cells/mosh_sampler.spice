@@ -12,6 +12,7 @@
 * No static current. Switch gate loads are budgeted with mosh_clkgen (1.0 uA at 200 kHz).
 * S1 from a Ron(v) sweep at ss_cold (lvt devices, DR-6): mean <= 1 kOhm, variation <= 800 Ohm
 * over 0.6-1.2 V a side, at every corner (benches/ron.sp).
+* Drawn by layout/mosh_sampler.py: the wire loads come from its extraction, not from here.
 
 .subckt mosh_sampler INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH2 PH2B VDD VSS
 
@@ -56,11 +57,5 @@ xs4p OUTP PH1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * W = 0.5 um, L = 0.15: 5.2 kOhm at ss_cold (>= 1.1 V gate drive); small charge and leakage on SUMx
 xs3p SUMP PH1E VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs3n SUMN PH1E VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire loads (estimates until drawn)
-Cw_SUMP SUMP VSS 5f
-Cw_SUMN SUMN VSS 5f
-Cw_BPP BPP VSS 2f
-Cw_BPN BPN VSS 2f
 
 .ends mosh_sampler

@@ -72,3 +72,29 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
 - Cause: not isolated yet. VCMI dips by about 40 mV when S1 closes at the start of track,
   because the two S3 devices then conduct unequally, and it settles within 1 us.
 - Fix: none yet; every row still holds. To be resolved before the model's agreement row.
+
+## The dc fit ran on merged points
+- Block: benches/dc.sp. Seen: at ff, 1.62 V, 125 C the dc bench printed residual_uv = 74984
+  and gain_error_pct = 1.86, though every level lay within 62 uV of its input.
+- Cause: the deck built its list of held outputs as text and read it back with
+  `compose y values $held`, which reads "a -b" as a - b, so consecutive negative levels
+  merged into one point.
+- Fix: the deck writes the 17 pairs of input and held output to dc_pairs.txt in its run
+  folder (wrdata, 12 digits), and model/fit.py splits them as the bench's post script. The
+  fit refuses a short, garbled or repeated-level file, which tests/test_fit.py checks.
+
+## meas keeps seven digits
+- Block: benches/dc.sp. Seen: in a scratch deck, `meas tran vo find v(a) at=...` returned
+  7.002118e-01 where interpolating the same vectors gave 7.002117962167e-01.
+- Cause: ngspice stores a meas result with seven significant digits, 0.1 uV at 0.6 V.
+- Fix: the dc bench interpolates the held output and the input between the two time points
+  around each instant from the vectors themselves.
+
+## A small start-up error read as not measured
+- Block: signoff/mosh.toml. Seen: the startup bench printed err_mv = 0.0615 at ff, 1.62 V,
+  125 C, and the row startup read as not measured.
+- Cause: signoff takes a figure that is small against its limit (here 37 times below
+  2.3 mV) for one printed without its unit's prefix, unless the bench lists it in as_printed.
+- Fix: as_printed names err_mv in the startup bench, and every figure that can fall far
+  below its limit (dc's residual_uv, gain_error_pct and offset_mv, offset's vos_mv, besides
+  function, step and droop, which had it).
