@@ -125,6 +125,13 @@ let a0_db = db(ac1.aota[0])
 echo "a0_db = $&a0_db"
 echo "loop_lf_db = $&loop_lf_db"
 echo "ugf_mhz = $&ugf_mhz"
+* feedback factor and the static gain term it leaves: beta = |T|/|A| at 10 Hz, where the loop
+* is the OTA's gain times the capacitive divider (Cs against Cs plus the capacitance at SUMx);
+* the held output falls short of the input by 1/(A beta) of it
+let beta = mag(tdm[0])/mag(ac1.aota[0])
+let gain_term_pct = 100/mag(tdm[0])
+echo "beta = $&beta"
+echo "gain_term_pct = $&gain_term_pct"
 set pm_hold = "$&pm"
 set dm_negative = 0
 if real(tdm[0]) > 1

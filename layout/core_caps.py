@@ -7,8 +7,13 @@ Run as `python3 layout/core_caps.py [build/extracted/mosh_sampler.spice]` after
     capm) plus the extracted plate-to-plate wiring in parallel with them;
   - the wiring capacitance at SUMx and at BPx, net by net;
   - the direct coupling of SUMx to its own output, C_same, and to the other side's
-    output, C_cross (in hold BPx sits on OUTx through S2, so C(SUMP, BPN) counts as
-    SUMP to OUTN), and the gain term they give, -(C_same - C_cross)/Cs.
+    output, C_cross, and the gain term they give, -(C_same - C_cross)/Cs: in track both
+    outputs sit together at the output common mode (S4), in hold they carry the held
+    signal, so that charge is not sampled and the loop does not divide it down;
+  - apart from them, SUMx to the other side's bottom plate, C_xbp. That plate is on the
+    other input in track and on the other output in hold, so C_xbp samples the input as
+    Cs does with the other sign: it cancels in the held output and gives no gain term,
+    and only lowers beta, to (Cs - C_xbp)/(Cs + C_xbp + C_SUMx).
 """
 import re
 import sys
@@ -63,7 +68,8 @@ def main(path):
         cs_mim = mims[(s, bp)]
         cs = cs_mim + c(caps, s, bp)
         c_same = c(caps, s, out)
-        c_cross = c(caps, s, other_out) + c(caps, s, other_bp)
+        c_cross = c(caps, s, other_out)
+        c_xbp = c(caps, s, other_bp)
         print(f"side {side}: {units[(s, bp)]} MIM units, {1e15 * cs_mim:.1f} fF;"
               f" with {1e15 * c(caps, s, bp):.1f} fF of plate wiring, Cs = {1e15 * cs:.1f} fF")
         for node in (s, bp):
@@ -74,8 +80,9 @@ def main(path):
             listed = ", ".join(f"{n} {1e15 * v:.2f}" for v, n in nets if n not in (s, bp))
             print(f"  wiring at {node} besides Cs: {1e15 * total:.1f} fF ({listed})")
         print(f"  C_same ({s} to {out}) = {1e15 * c_same:.3f} fF;"
-              f" C_cross ({s} to {other_out}, and to {other_bp}) = {1e15 * c_cross:.3f} fF")
-        print(f"  gain term -(C_same - C_cross)/Cs = {-100 * (c_same - c_cross) / cs:+.4f} %")
+              f" C_cross ({s} to {other_out}) = {1e15 * c_cross:.3f} fF")
+        print(f"  C_xbp ({s} to {other_bp}, sampled like Cs, no gain term) = {1e15 * c_xbp:.3f} fF")
+        print(f"  gain term -(C_same - C_cross)/Cs = {-100 * (c_same - c_cross) / cs + 0.0:+.4f} %")
     print(f"SUMP to SUMN: {1e15 * c(caps, 'SUMP', 'SUMN'):.1f} fF;"
           f" BPP to BPN: {1e15 * c(caps, 'BPP', 'BPN'):.1f} fF")
 

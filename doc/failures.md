@@ -65,13 +65,39 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
   second fault puts S3 on PH2B, which opens after both halves of S1 (top-plate ordering):
   function_tt reads 14.18 mV at tt and the fault is caught.
 
-## Open observation: VCMI's own dynamics move the gain
+## VCMI above its window at the fast corner, hot, at the low supply
+- Block: mosh_bias. Seen: sum bench at ff, 1.62 V, 125 C (`--corner ff_cold --at vdd=1.62
+  --at temp=125`): VCMI 0.532 V, above the row vcmi's 0.52 V.
+- Cause: VCMI came from VCM by three diode units over one. A diode ratio divides the
+  voltage only in weak inversion, and the LVT threshold spans 0.13-0.66 V over the corners,
+  so the ratio moved with process and temperature.
+- Fix: a ratio of 17 equal res_high_po units (9/17 of VCM, about 1 uA from VCM, 212 kOhm at
+  VCMI, decoupled by 1 pF). Sum bench on the extracted sampler: VCMI 0.4779 V and lowest
+  SUMx 243 mV at ff, 1.62 V, 125 C; VCMI 0.4794 V and SUMx floor 213.9 mV at ss_cold. The
+  crossing stays as the row vcmi_hot_low_supply. The divider's 1 uA from VCM is counted by
+  the supply bench (vcm_load_ua).
+
+## The direct SUMx-to-OUTx term read 0.045 % where there was none
+- Block: layout/core_caps.py. Seen: on the extracted core it printed a gain term of
+  +0.0446 % from 1.398 fF "SUMx to the other output", but the dc bench at tt fitted a gain
+  error of 0.0175 %, which is the loop's 1/(A beta) of 0.0178 % alone.
+- Cause: the script counted SUMx's coupling to the other side's bottom plate as coupling to
+  the other output, because that plate sits on the output in hold. In track it sits on the
+  other input, so its charge is sampled with the input and cancels in the held output; only
+  a capacitance to OUTx itself, which S4 holds at the common mode in track, is not sampled.
+- Fix: the script prints that coupling apart as C_xbp, with no gain term; C_same and
+  C_cross are the couplings to the outputs alone (none extracted).
+
+## VCMI's own dynamics moved the gain
 - Block: mosh_bias, mosh_sampler. Seen: function bench at tt, held error -0.146 mV at -0.6 V
   and +0.130 mV at +0.6 V with the diode-made VCMI; an ideal 0.4856 V source in its place
   (scratch copy) gives +0.105 and -0.101 mV, the sign of the OTA's finite gain.
 - Cause: not isolated yet. VCMI dips by about 40 mV when S1 closes at the start of track,
   because the two S3 devices then conduct unequally, and it settles within 1 us.
-- Fix: none yet; every row still holds. To be resolved before the model's agreement row.
+- Fix: none aimed at it. Since VCMI comes from the resistor ratio (above), the function
+  bench at tt on the extracted sampler gives +0.1059 mV at -0.6 V and -0.1059 mV at +0.6 V,
+  which is 0.6 V times the 1/(A beta) term of 0.0177 %: the sign and size of the OTA's finite
+  gain alone. Which property of the diode-made VCMI moved the gain was not isolated.
 
 ## The dc fit ran on merged points
 - Block: benches/dc.sp. Seen: at ff, 1.62 V, 125 C the dc bench printed residual_uv = 74984
