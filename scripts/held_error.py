@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Held error against input at every corner, from a run's dc and loop benches.
 
-    python3 scripts/held_error.py RUN_DIR CSV PNG "RUN NAME"
+    python3 scripts/held_error.py --csv CSV --png PNG --name "RUN NAME" RUN_DIR [RUN_DIR ...]
 
-RUN_DIR is a run's spec folder (build/signoff/mosh/spec after `signoff run signoff/mosh.toml`).
+Each RUN_DIR is a run's spec folder (build/signoff/mosh/spec after `signoff run
+signoff/mosh.toml`, build/signoff/crossings/spec after `make crossings`).
 Each dc run folder holds dc_pairs.txt, the 17 (input, held output) pairs the dc bench wrote;
 each loop run folder's run.log holds gain_term_pct = 100/|A beta| at 10 Hz. The script writes
 the held error (held - input) at each level and corner to CSV, plots it to PNG, and prints,
@@ -11,6 +12,7 @@ for each corner, the fitted gain error beside the 1/(A beta) term that the loop 
 Mismatch samples (folders named *_sample_N) are drawn in grey and left out of the table.
 Writes generated files; it is their generator.
 """
+import argparse
 import csv
 import re
 import sys
@@ -31,15 +33,21 @@ def loop_terms(run_dir):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print(__doc__, file=sys.stderr)
-        return 2
-    run_dir, csv_path, png_path, run_name = Path(argv[1]), Path(argv[2]), Path(argv[3]), argv[4]
-    folders = sorted(p.parent for p in (run_dir / "dc").glob("*/" + fit.PAIRS_FILE))
-    if not folders:
-        print(f"held_error: no {fit.PAIRS_FILE} under {run_dir / 'dc'}", file=sys.stderr)
-        return 1
-    terms = loop_terms(run_dir)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--csv", required=True)
+    parser.add_argument("--png", required=True)
+    parser.add_argument("--name", required=True, help="the run, named in the files")
+    parser.add_argument("run_dirs", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+    folders, terms = [], {}
+    for run_dir in args.run_dirs:
+        found = sorted(p.parent for p in (run_dir / "dc").glob("*/" + fit.PAIRS_FILE))
+        if not found:
+            print(f"held_error: no {fit.PAIRS_FILE} under {run_dir / 'dc'}", file=sys.stderr)
+            return 1
+        folders += found
+        terms.update(loop_terms(run_dir))
+    csv_path, png_path, run_name = Path(args.csv), Path(args.png), args.name
 
     rows, curves = [], []
     for folder in folders:
@@ -47,7 +55,7 @@ def main(argv):
         split = fit.split(levels, held)
         where = folder.name
         sample = "_sample_" in where
-        curves.append((where, sample, levels, [h - v for v, h in zip(levels, held)]))
+        curves.append((where, sample, levels, [h - v for v, h in zip(levels, held)], split.residual))
         for v, h, r in zip(levels, held, split.residual):
             rows.append([where, f"{v:.6f}", f"{1e6 * (h - v):.2f}", f"{1e6 * r:.2f}"])
         if not sample:
@@ -65,17 +73,21 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for where, sample, levels, err in curves:
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=100, sharex=True)
+    for where, sample, levels, err, res in curves:
         if sample:
             ax.plot(levels, [1e6 * e for e in err], color="0.75", lw=0.6)
-    for where, sample, levels, err in curves:
+            bx.plot(levels, [1e6 * r for r in res], color="0.75", lw=0.6)
+    for where, sample, levels, err, res in curves:
         if not sample:
             ax.plot(levels, [1e6 * e for e in err], marker=".", lw=1.0, label=where)
-    ax.set_xlabel("differential input (V)")
+            bx.plot(levels, [1e6 * r for r in res], marker=".", lw=1.0, label=where)
     ax.set_ylabel("held - input (uV)")
     ax.set_title(f"MOSH held error, 17 DC levels ({run_name})", fontsize=9)
-    ax.grid(True, lw=0.3)
+    bx.set_ylabel("residual after the line (uV)")
+    bx.set_xlabel("differential input (V)")
+    for a in (ax, bx):
+        a.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(png_path)
@@ -84,4 +96,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv[1:]))
