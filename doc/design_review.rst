@@ -77,8 +77,9 @@ test or run that covers the fix and where it stands. "Covered" means that the be
    * - DR-9
      - A threshold-made VCMI falls to 0.35 V at ss_hot, so the flip drives SUMx near 0.1 V.
      - medium
-     - VCMI from VCM by a ratio of diode units; SUMx floor of 150 mV at 10 % over-range.
-     - rows ``vcmi``, ``sum_floor``
+     - VCMI from VCM by a ratio, first of diode units and, since RV-5, of 9 to 17 units of
+       one high-resistance poly resistor; SUMx floor of 150 mV at 10 % over-range.
+     - rows ``vcmi``, ``vcmi_hot_low_supply``, ``sum_floor``
      - covered
    * - DR-10
      - The common-mode loop was judged in hold only; in track its crossover is higher.
