@@ -104,29 +104,45 @@ means that everything that failed is on the pending list. `.ci/run` runs `make t
 
 ## Block budgets
 
-Budgets are from the architecture; measured values are on the schematic at tt, each from
-the run named, `signoff sim signoff/mosh.toml BENCH --corner tt` of 2026-12-24.
+Budgets are from the architecture. Measured values are at tt with reltol 1e-5, each from the
+run named, `signoff sim signoff/mosh.toml BENCH --corner tt` of 2026-12-24 on commit 08a8d91:
+the sampling network is the extraction of the drawn core (capacitance only), every other
+block the schematic with estimated wire loads.
 
 | quantity | budget | measured | run |
 |---|---|---|---|
-| supply current, whole circuit | 17.2 uA (limit 25) | 15.50 uA | supply |
+| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 16.70 uA | supply |
+| of which drawn from VCM (VCMI divider and the switched charge of Cs) | - | 1.04 uA | supply |
 | OTA current | 12.0 uA | 11.74 uA | loop (op) |
 | bias current, IBIAS excluded | 3.0 uA | 2.63 uA | loop (op) |
 | CMFB current | 0.2 uA | 0.00 uA | loop (op) |
-| clock generator, switch gates included | 1.0 uA | 0.13 uA | clock (replica) |
+| clock generator, switch gates included | 1.0 uA | 0.29 uA | clock (replica) |
 | OTA DC gain at VCM | >= 72 dB | 75.8 dB | loop |
-| loop unity-gain frequency, hold | >= 3 MHz GBW | 3.93 MHz | loop |
-| phase margin, differential, hold | >= 65 deg target | 85.5 deg | loop |
-| phase margin, common mode, hold / track | >= 65 deg target | 88.8 / 88.0 deg | loop |
+| feedback factor beta in hold, extracted core (schematic: 0.934) | - | 0.911 | loop |
+| gain term 1/(A beta) | - | 0.0178 % | loop |
+| loop unity-gain frequency, hold | >= 3 MHz GBW | 3.52 MHz | loop |
+| phase margin, differential, hold | >= 65 deg target | 85.7 deg | loop |
+| phase margin, common mode, hold / track | >= 65 deg target | 88.8 / 88.1 deg | loop |
 | smallest saturation margin in the OTA | >= 50 mV | 91 mV | loop (op) |
-| early gap t_e | 1-15 ns | 3.99 ns | clock |
-| non-overlap t_no | >= 1 ns | 4.97 ns | clock |
+| early gap t_e | 1-15 ns | 3.88 ns | clock |
+| non-overlap t_no | >= 1 ns | 4.94 ns | clock |
 | hold window | >= 2.45 us | 2.49 us | clock |
-| S1 on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 286 / 71 Ohm | ron |
-| S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.35 / 8.29 kOhm | ron |
-| VCMI | 0.42-0.52 V | 0.486 V | sum |
-| lowest SUMx at +-0.66 V | >= 150 mV | 191 mV | sum |
-| output common mode against VCM | <= 30 mV | 4.6 mV | function |
+| S1 on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 312 / 69 Ohm | ron |
+| S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.36 / 8.29 kOhm | ron |
+| VCMI | 0.42-0.52 V | 0.478 V | sum |
+| lowest SUMx at +-0.66 V | >= 150 mV | 225 mV | sum |
+| output common mode against VCM | <= 30 mV | 5.2 mV | function |
+
+The drawn core (doc/layout.md; `make layout`, extraction by `signoff extract
+signoff/core.toml mosh_sampler` and `python3 layout/core_caps.py`):
+
+| quantity | budget | extracted |
+|---|---|---|
+| core outline | within 130 x 100 um | 104.92 x 82.52 um, 8658 um2 |
+| Cs a side, MIM units and the wiring in parallel with them | 3 pF | 3133.7 fF |
+| capacitance at SUMx besides Cs (40.0 fF of it to the other SUMx) | - | 52.9 fF |
+| capacitance at BPx besides Cs | - | 76.6 fF |
+| SUMx to OUTx, same side / cross side | as small as drawn (1 fF is -0.033 % of gain) | none extracted / none extracted |
 
 ## The technique, measured
 
