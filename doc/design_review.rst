@@ -163,7 +163,10 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - The sampler's faults are planted where they still act (the layout script or a block
        that stays schematic); the faults group runs in the change that adds the layout key.
      - faults of ``signoff/mosh.toml`` and ``signoff/core.toml``
-     - covered
+     - ``summing_switch_last`` (S3 on PH2B, drawn in the layout script and the schematic
+       alike) and the layout fault of ``signoff/core.toml`` are caught; ``summing_switch_late``
+       (S3 on PH1) acts but is not caught, because S1's PMOS half still releases the bottom
+       plate last, and is a listed miss in ``signoff/pending``
    * - RV-8
      - A SUMx-to-OUTx capacitance is extra feedback in hold that the loop does not divide
        down: 1 fF is -0.033 % of gain, about -200 uV at +0.6 V.

@@ -69,8 +69,8 @@ def read_pairs(path, count=LEVELS):
     levels, held = [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields:
-            continue
+        if not fields or fields[0].startswith("#"):
+            continue  # blank, or a comment line (a generated file's header)
         if len(fields) != 2:
             raise FitError(f"{path}:{number}: expected two numbers, got {line.strip()!r}")
         try:

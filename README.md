@@ -52,9 +52,12 @@ sampling switch must be open before CLK rises. The clock bench prints both times
 
 ## Results
 
-The table below is signoff's `spec/table.md` from the whole run named above it, on the
-schematic with junction areas and estimated wire loads, at every corner. It is copied in by
-`make results RUN="..."` (scripts/readme_results.py) after `make test`.
+The table below is signoff's `spec/table.md` from the whole run named above it, at every
+corner. Every transistor row simulates the sampling network from the extraction of the
+drawn core (capacitance), and the other blocks from the schematic with junction areas and
+estimated wire loads. It is copied in by `make results RUN="..."`
+(scripts/readme_results.py) after `make test`. How the simulator tolerances were chosen is
+in doc/accuracy.md.
 
 <!-- results: begin -->
 Whole run: `make test` (`signoff run signoff/mosh.toml`) on a clean clone of commit 7394cb8, 2026-12-24, SIGNOFF OPEN; schematic with junction areas and estimated wire loads, every corner.
@@ -94,13 +97,19 @@ Rows that are not met, and parts of the specification not built yet, are in
 ## Using it
 
 ```
-make sim      # the whole circuit at typical (function bench); BENCH=dc CORNER=ss_cold for another
-make test     # signoff run signoff/mosh.toml, whole, then signoff/pending; fails on FAIL or ERROR
+make sim        # the whole circuit at typical (function bench); BENCH=dc CORNER=ss_cold for another
+make layout     # draws the sampling core: build/gds/mosh_sampler.gds (layout/mosh_sampler.py)
+make test       # Python tests, the core drawn, signoff/core.toml and signoff/mosh.toml whole,
+                # then signoff/pending; fails on a failed test, SIGNOFF FAIL or ERROR
+make pytest     # the fit's tests alone (tests/test_fit.py)
+make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=tt   # doc/accuracy.md
 ```
 
-Both need the sign-off command `signoff`, ngspice and the SKY130 kit (sky130A) under
-$PDK_ROOT. signoff's last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list. `.ci/run` runs `make test`.
+The project needs the sign-off command `signoff` (`signoff help`), ngspice, Magic, netgen,
+KLayout with its Python module, and the SKY130 kit (sky130A) under $PDK_ROOT. signoff's last
+line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list. `.ci/run` installs what it needs and runs `make test`.
 
 ## Block budgets
 
@@ -147,32 +156,46 @@ signoff/core.toml mosh_sampler` and `python3 layout/core_caps.py`):
 ## The technique, measured
 
 The early phase is what keeps the input switches' charge off the sample. The function bench
-at tt (`signoff sim signoff/mosh.toml function --corner tt`, schematic, 2026-12-24, on the
-design and on copies with each fault patch applied) reads the largest held error over -0.6,
-0 and +0.6 V as:
+at tt on the extracted core, reltol 1e-5, on the design and on copies with each fault patch
+applied (the faults group of the whole run named in Results) reads the largest held error
+over -0.6, 0 and +0.6 V as:
 
 | S3 driven by | order at the sampling edge | held error |
 |---|---|---|
-| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | 0.146 mV |
-| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | 0.187 mV |
-| PH2B (planted fault `summing_switch_last`) | both halves of S1, then S3: top-plate sampling | 14.18 mV |
+| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | @DESIGN@ mV |
+| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | @LATE@ mV |
+| PH2B (planted fault `summing_switch_last`) | both halves of S1, then S3: top-plate sampling | @LAST@ mV |
 
-With S3 on PH1 the bottom plate is still released last, by S1's PMOS half, so the error
-barely moves and that fault is not caught; it stays on the pending list as a miss. With S3
-on PH2B the signal-dependent charge of S1 lands on the sample, and function_tt fails by a
-factor of six.
+With S3 on PH1 the bottom plate is still released last, by S1's PMOS half, so the held error
+stays small; it even falls, because the NMOS half's charge adds about +0.016 % of gain,
+opposite to the OTA's 1/(A beta) term. That fault is not caught and stays on the pending
+list as a miss. With S3 on PH2B the signal-dependent charge of S1 lands on the sample, and
+function_tt fails by a factor of six.
+
+## Held error against input
+
+doc/held_error.md shows the held error over the 17 levels of the dc bench at every corner,
+and what sets it: the 1/(A beta) term from the OTA's DC gain and the capacitance at SUMx,
+and the bending at the ends at low supply and high temperature.
+
+![held error against input](doc/plots/held_error.png)
 
 ## Repository
 
 | folder | content |
 |---|---|
-| cells/ | one block a file: mosh_top, mosh_sampler, mosh_ota, mosh_cmfb, mosh_bias, mosh_clkgen; the OTA's unit generator |
-| benches/ | ngspice decks, one per figure family, and the SAR array (sar_load.spice) |
-| signoff/ | the locked limits, the configuration, the pending list |
-| tests/faults/ | planted-bug patches |
-| scripts/ | copies signoff's table of results into this README |
-| doc/ | the design review with the status of each finding, design failures |
+| cells/ | one block a file: mosh_top, mosh_sampler, mosh_ota, mosh_cmfb, mosh_bias, mosh_clkgen; the OTA's unit generator (mosh_ota_units.py) |
+| benches/ | ngspice decks, one per figure family, the SAR array (sar_load.spice) and the dc staircase generator |
+| signoff/ | mosh.toml (the circuit) and core.toml (the drawn core), their locked limits, the pending list |
+| layout/ | mosh_sampler.py (draws the core), core_caps.py (capacitances from its extraction), plot_layout.py (the picture) |
+| model/ | fit.py: least-squares split of the dc pairs into offset, gain error and residual (the dc bench's post script) |
+| crossings/ | crossings.toml: the crossings of the ranges, run by `make crossings`, outside CI |
+| scripts/ | readme_results.py (copies signoff's table of results here), held_error.py (the held-error curve) |
+| tests/ | test_fit.py with its inputs in cases/ (made by make_cases.py), and the planted faults in cases/faults/ |
+| doc/ | design_review.rst (findings and their status), failures.md, accuracy.md, crossings.md, layout.md, held_error.md, plots/ |
 
 The repeated unit devices of mosh_ota (tail, folding sinks, branch sources) are typed out by
 `cells/mosh_ota_units.py`, and the input staircase of `benches/dc.sp` by
-`benches/dc_staircase.py`; the rest of the netlists and decks are hand-written.
+`benches/dc_staircase.py`; the test inputs in tests/cases/ by `tests/make_cases.py`; the
+core's geometry is drawn by `layout/mosh_sampler.py`. The rest of the netlists and decks
+are hand-written.
