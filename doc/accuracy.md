@@ -41,6 +41,7 @@ whole; the figures are as printed.
 | function, tt | vocm_err_mv | 30 mV | 5.2496 mV | 5.2511 mV | 1.5 uV | 3 mV | yes | (same runs) |
 | step, tt | settle_err_mv | 0.6 mV | 0.0001 mV | 0 mV | 0.1 uV | 60 uV | yes | 58 / 86 s |
 | droop, ss_hot (125 C) | droop_mv | 0.3 mV | 2.5e-05 mV | 2.5e-05 mV | < 0.001 uV | 30 uV | yes | 83 / 114 s |
+| startup, ff_cold at 1.62 V, 125 C | err_mv | 2.3 mV | 0.1626 mV | 0.163 mV | 0.4 uV | 230 uV | yes (< 5 uV) | 158 / 160 s |
 | dc, tt | residual_uv | 300 uV | 1.061 uV | 0.9547 uV | 0.11 uV | 30 uV | yes (< 5 uV) | 211 / 487 s |
 | dc, tt | gain_error_pct | 0.2 % | 0.01747 % | 0.01755 % | 0.00008 % (0.5 uV at 0.6 V) | 0.02 % | yes | (same runs) |
 | dc, tt, 10 mismatch samples | worst residual_uv | 300 uV | 1.477 uV (sample 1) | 1.45 uV (sample 9) | 0.03 uV | 30 uV | yes (< 5 uV) | (same runs) |
