@@ -9,7 +9,8 @@ Each dc run folder holds dc_pairs.txt, the 17 (input, held output) pairs the dc 
 each loop run folder's run.log holds gain_term_pct = 100/|A beta| at 10 Hz. The script writes
 the held error (held - input) at each level and corner to CSV, plots it to PNG, and prints,
 for each corner, the fitted gain error beside the 1/(A beta) term that the loop predicts.
-Mismatch samples (folders named *_sample_N) are drawn in grey and left out of the table.
+Mismatch samples (folders named *_sample_N) are left out of the table and drawn, in grey,
+in the residual panel only: their held error is mostly their offset.
 Writes generated files; it is their generator.
 """
 import argparse
@@ -74,17 +75,17 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (ax, bx) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=100, sharex=True)
+    # a mismatch sample's held error is mostly its offset (mV), so only its residual is drawn
     for where, sample, levels, err, res in curves:
         if sample:
-            ax.plot(levels, [1e6 * e for e in err], color="0.75", lw=0.6)
             bx.plot(levels, [1e6 * r for r in res], color="0.75", lw=0.6)
     for where, sample, levels, err, res in curves:
         if not sample:
             ax.plot(levels, [1e6 * e for e in err], marker=".", lw=1.0, label=where)
             bx.plot(levels, [1e6 * r for r in res], marker=".", lw=1.0, label=where)
     ax.set_ylabel("held - input (uV)")
-    ax.set_title(f"MOSH held error, 17 DC levels ({run_name})", fontsize=9)
-    bx.set_ylabel("residual after the line (uV)")
+    ax.set_title(f"MOSH held error at 17 DC levels\n{run_name}", fontsize=8)
+    bx.set_ylabel("residual after the line (uV)\ngrey: mismatch samples", fontsize=8)
     bx.set_xlabel("differential input (V)")
     for a in (ax, bx):
         a.grid(True, lw=0.3)

@@ -60,35 +60,39 @@ estimated wire loads. It is copied in by `make results RUN="..."`
 in doc/accuracy.md.
 
 <!-- results: begin -->
-Whole run: `make test` (`signoff run signoff/mosh.toml`) on a clean clone of commit 7394cb8, 2026-12-24, SIGNOFF OPEN; schematic with junction areas and estimated wire loads, every corner.
+Whole run: `make test` (`signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) by `bash .ci/run` on a clean clone of commit 0f03050, 2026-12-24: SIGNOFF PASS core, SIGNOFF OPEN mosh (open: sndr and model_agreement, the error model not built yet; the fault summing_switch_late not caught). Every corner, reltol 1e-5. Every transistor row simulates the sampling network from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1464 | mV | tt | 0.1464 | 0.1464 | met on the schematic |
-| the same held-output error at every corner | at most 2.3 | 0.2475 | mV | ss_cold | 0.1178 | 0.2475 | met on the schematic |
-| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.244 | mV | ss_cold | 0.1118 | 0.244 | met on the schematic |
-| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 234.13 | uV | ff_cold | 87.702 | 234.13 | met on the schematic |
-| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.0079125 | % | tt | 0.0012924 | 0.0079125 | met on the schematic |
-| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 2.0892 | mV | tt, sigma of 30 samples | 2.0892 | 2.0892 | met on the schematic |
-| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0035 | mV | ff_cold | 0.0002 | 0.0035 | met on the schematic |
-| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 84.965 | deg | ff_cold | 84.965 | 85.49 | met on the schematic |
-| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 87.482 | deg | ss_cold | 87.482 | 89.044 | met on the schematic |
-| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 15.501 | uA | tt | 15.501 | 15.501 | met on the schematic |
+| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1059 | mV | tt | 0.1059 | 0.1059 | met on the schematic |
+| the same held-output error at every corner | at most 2.3 | 0.1258 | mV | ss_hot | 0.105 | 0.1258 | met on the schematic |
+| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1259 | mV | ss_hot | 0.1052 | 0.1259 | met on the schematic |
+| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 8.53 | uV | ss_hot | 0.6649 | 8.53 | met on the schematic |
+| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.01955 | % | ss_hot | 0.01718 | 0.01955 | met on the schematic |
+| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 2.3801 | mV | tt, sigma of 30 samples | 2.3801 | 2.3801 | met on the schematic |
+| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0002002 | mV | ff_cold | 0 | 0.0002002 | met on the schematic |
+| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 85.175 | deg | ss_cold | 85.175 | 85.674 | met on the schematic |
+| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 87.523 | deg | ss_cold | 87.523 | 89.085 | met on the schematic |
+| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.703 | uA | tt | 16.703 | 16.703 | met on the schematic |
 | SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 |  | dB |  |  |  | not measured |
 | largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 |  | uV |  |  |  | not measured |
-| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 0.000275 | mV | ff_cold temp=125 | 5e-05 | 0.000275 | met on the schematic (stretch) |
+| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 7.5e-05 | mV | ff_cold temp=125 | 2.5e-05 | 7.5e-05 | met on the schematic (stretch) |
 | total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 |  | uV |  |  |  | not measured (stretch) |
-| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 6.5078 | mV | ff_cold | 0.942 | 6.5078 | met on the schematic |
-| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.482 | ns | ff_cold | 2.482 | 6.544 | met on the schematic |
-| later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 3.02 | ns | ff_cold | 3.02 | 8.4 | met on the schematic |
-| time PH2 stays above 90 % in one hold | at least 2.45 | 2.4843 | us | ss_hot | 2.4843 | 2.4941 | met on the schematic |
-| CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.13 | ns | ff_cold | 0.13 | 0.25 | met on the schematic |
-| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 513.82 | Ohm | ss_cold | 173.41 | 513.82 | met on the schematic |
-| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 553.47 | Ohm | ss_cold | 11.606 | 553.47 | met on the schematic |
-| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3729.4 | Ohm | ss_cold | 818.75 | 3729.4 | met on the schematic |
-| S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met on the schematic |
-| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.49959 | V | ss_hot | 0.47327 | 0.49959 | met on the schematic |
-| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 168.1 | mV | ss_cold | 168.1 | 208.43 | met on the schematic |
+| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 7.6786 | mV | ff_cold | 0.9602 | 7.6786 | met on the schematic |
+| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.4 | ns | ff_cold | 2.4 | 6.382 | met on the schematic |
+| later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 2.99 | ns | ff_cold | 2.99 | 8.38 | met on the schematic |
+| time PH2 stays above 90 % in one hold | at least 2.45 | 2.4827 | us | ss_hot | 2.4827 | 2.4931 | met on the schematic |
+| CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.15 | ns | ff_cold | 0.15 | 0.28 | met on the schematic |
+| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 567.81 | Ohm | ss_cold | 188.53 | 567.81 | met |
+| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 586.83 | Ohm | ss_cold | 7.756 | 586.83 | met |
+| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3906.4 | Ohm | ss_cold | 875.9 | 3906.4 | met |
+| S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met |
+| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.47966 | V | ss_hot | 0.47776 | 0.47966 | met on the schematic |
+| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 213.9 | mV | ss_cold | 213.9 | 229.69 | met on the schematic |
+| VCMI at fast devices, 1.62 V, 125 C, the row vcmi's limits (DR-9) | at least 0.42, at most 0.52 | 0.47794 | V | ff_cold temp=125 vdd=1.62 | 0.47794 | 0.47794 | met on the schematic |
+| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 1.477 | uV | tt sample 1 | 1.005 | 1.477 | met on the schematic |
+| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.01816 | % | tt sample 10 | 0.01622 | 0.01816 | met on the schematic |
+| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 10.207 | mV | tt sample 3 | 1.2295 | 10.207 | met on the schematic |
 <!-- results: end -->
 
 Rows that are not met, and parts of the specification not built yet, are in
@@ -162,9 +166,9 @@ over -0.6, 0 and +0.6 V as:
 
 | S3 driven by | order at the sampling edge | held error |
 |---|---|---|
-| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | @DESIGN@ mV |
-| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | @LATE@ mV |
-| PH2B (planted fault `summing_switch_last`) | both halves of S1, then S3: top-plate sampling | @LAST@ mV |
+| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | 0.1059 mV |
+| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | 0.0103 mV |
+| PH2B (planted fault `summing_switch_last`) | both halves of S1, then S3: top-plate sampling | 14.10 mV |
 
 With S3 on PH1 the bottom plate is still released last, by S1's PMOS half, so the held error
 stays small; it even falls, because the NMOS half's charge adds about +0.016 % of gain,
