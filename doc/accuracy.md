@@ -49,6 +49,16 @@ whole; the figures are as printed.
 | dc, tt, 10 mismatch samples | worst vocm_err_mv | 30 mV | 10.2065 mV | 10.2086 mV | 2.1 uV | 3 mV | yes | (same runs) |
 | dc, tt, 10 mismatch samples | sigma of offset_mv | 4 mV | 3.18 mV | 3.18 mV | < 10 uV | 0.4 mV | yes | (same runs) |
 
+
+### vntol and abstol
+
+The dc bench at tt once more with vntol and abstol tightened on top of reltol 1e-6
+(`make accuracy OPTIONS="reltol=1e-6 vntol=1e-7 abstol=1e-13" NAME=dc6v BENCH=dc
+CORNER=tt`, same tree, 474 s): residual_uv 0.902 against 0.9547, gain_error_pct 0.01756 %
+against 0.01755 %, vocm_err_mv 5.2511 against 5.2511. The move is 0.05 uV, so ngspice's
+default vntol (1 uV) and abstol (1 pA) do not limit any figure, and the setting names
+reltol alone.
+
 ## Conclusion
 
 @CONCLUSION@

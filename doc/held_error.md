@@ -54,12 +54,15 @@ by 0.023 and adds 0.0005 % of gain error, 3 uV at 0.6 V.
 
 The residual after the straight line is 1-2 uV at tt and ss_cold, under 1 uV at ff_cold
 (1.98 V), and 8.5 uV at ss_hot (1.62 V, 125 C), where the curve is compressive: the held
-output falls further short of the input at both ends than the line says, and the cubic part
-also pulls the fitted gain error 0.0012 % past the loop's term. Among the crossings
-(doc/crossings.md) the fast devices hot at the low supply give the largest residual,
-9.9 uV. The bending is largest at the low supply and at 125 C, which points to the OTA's DC
-gain falling as each output swings 0.3 V from the common mode, where the output cascodes
-have the least headroom; the loop bench prints A and the saturation margin only at the
-common mode, so this is the likely cause and not a measured one. It is not leakage: the
-droop bench reads at most 0.075 uV over a 2.5 us hold at 125 C (row droop). Every residual is below 3.3 % of
+output falls further short of the input at both ends than the line says, and the cubic
+part also pulls the fitted gain error 0.0012 % past the loop's term. Among the crossings
+(doc/crossings.md) the fast devices hot at the low supply give the largest residual, 9.9
+uV. The bending is largest at the low supply and at 125 C, where the OTA's DC gain falls
+as each output swings 0.3 V from the common mode and the output cascodes lose headroom: an
+open-loop deck during design read 69.4 dB at ss_hot with the outputs at VCM +-0.3 V
+(Design failures, section 'OTA gain below 66 dB hot with the outputs at VCM +-0.3 V'),
+against 75.5 dB at the common mode in the loop bench. That deck was not rerun on the
+present circuit, and the loop bench prints A only at the common mode, so this is the cause
+the figures point to, not one measured here. It is not leakage: the droop bench reads at
+most 0.075 uV over a 2.5 us hold at 125 C (row droop). Every residual is below 3.3 % of
 the 300 uV limit, and the worst mismatch sample at tt reads 1.48 uV.
