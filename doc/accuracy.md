@@ -44,6 +44,7 @@ whole; the figures are as printed.
 | startup, ff_cold at 1.62 V, 125 C | err_mv | 2.3 mV | 0.1626 mV | 0.163 mV | 0.4 uV | 230 uV | yes (< 5 uV) | 158 / 160 s |
 | dc, tt | residual_uv | 300 uV | 1.061 uV | 0.9547 uV | 0.11 uV | 30 uV | yes (< 5 uV) | 211 / 487 s |
 | dc, tt | gain_error_pct | 0.2 % | 0.01747 % | 0.01755 % | 0.00008 % (0.5 uV at 0.6 V) | 0.02 % | yes | (same runs) |
+| offset, tt, 30 mismatch samples | sigma of vos_mv | 4 mV | 2.380115 mV | 2.380108 mV | 0.007 uV | 0.4 mV | yes | 410 / 365 s |
 | dc, tt, 10 mismatch samples | worst residual_uv | 300 uV | 1.477 uV (sample 1) | 1.45 uV (sample 9) | 0.03 uV | 30 uV | yes (< 5 uV) | (same runs) |
 | dc, tt, 10 mismatch samples | worst gain_error_pct | 0.2 % | 0.01816 % | 0.01823 % | 0.00007 % | 0.02 % | yes | (same runs) |
 | dc, tt, 10 mismatch samples | worst vocm_err_mv | 30 mV | 10.2065 mV | 10.2086 mV | 2.1 uV | 3 mV | yes | (same runs) |
