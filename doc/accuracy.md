@@ -49,7 +49,11 @@ whole; the figures are as printed.
 | dc, tt, 10 mismatch samples | worst gain_error_pct | 0.2 % | 0.01816 % | 0.01823 % | 0.00007 % | 0.02 % | yes | (same runs) |
 | dc, tt, 10 mismatch samples | worst vocm_err_mv | 30 mV | 10.2065 mV | 10.2086 mV | 2.1 uV | 3 mV | yes | (same runs) |
 | dc, tt, 10 mismatch samples | sigma of offset_mv | 4 mV | 3.18 mV | 3.18 mV | < 10 uV | 0.4 mV | yes | (same runs) |
-
+| dc, ss_hot (1.62 V, 125 C), the worst residual | residual_uv | 300 uV | 8.53 uV (the whole run, README) | 8.311 uV | 0.22 uV | 30 uV | yes (< 5 uV) | - / 127 s |
+| dc, ss_hot | gain_error_pct | 0.2 % | 0.01955 % | 0.01959 % | 0.00004 % | 0.02 % | yes | (same runs) |
+| loop, tt | a0_db, beta, pm_deg | >= 55 deg (pm) | 75.783 dB, 0.91112, 85.674 deg | the same to every printed digit | 0 | 5.5 deg | yes (small-signal) | 3 / 6 s |
+| sum, tt | vcmi_v | 0.42-0.52 V | 0.47847 V | 0.47847 V | 0 | 10 mV | yes | 47 / 75 s |
+| sum, tt | sum_min_mv | >= 150 mV | 224.99 mV | 224.99 mV | < 10 uV | 15 mV | yes | (same runs) |
 
 ### vntol and abstol
 
