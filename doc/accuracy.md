@@ -66,4 +66,10 @@ reltol alone.
 
 ## Conclusion
 
-@CONCLUSION@
+reltol=1e-5 is where every precision figure of MOSH has converged: at reltol 1e-6 each
+figure above moved by less than a tenth of its limit, and each residual and held error by
+less than 0.5 uV, a tenth of the 5 uV allowed. Tightening vntol and abstol moved nothing
+that matters. reltol 1e-6 costs 1.5-2.5 times the run time for no change that a row can
+see, and 1e-4 is too coarse (above). The one setting, `options = "reltol=1e-5"`, is in
+signoff/mosh.toml, signoff/core.toml and crossings/crossings.toml, and every figure in the
+README and doc/ since the core was drawn was measured with it.
