@@ -10,7 +10,7 @@ how the tolerances were chosen and the runs that show each figure has converged.
 signoff/core.toml and crossings/crossings.toml. vntol and abstol stay at ngspice's
 defaults (1 uV, 1 pA); the run with both tightened below shows that they do not matter.
 
-## Why not the default
+## Why not reltol 1e-4
 
 With reltol 1e-4, the configuration's earlier setting, the dc bench at tt on the schematic
 printed held minus input at -0.6, -0.525 and -0.45 V of -146, -136 and -71 uV: a scatter of
