@@ -54,6 +54,8 @@ whole; the figures are as printed.
 | loop, tt | a0_db, beta, pm_deg | >= 55 deg (pm) | 75.783 dB, 0.91112, 85.674 deg | the same to every printed digit | 0 | 5.5 deg | yes (small-signal) | 3 / 6 s |
 | sum, tt | vcmi_v | 0.42-0.52 V | 0.47847 V | 0.47847 V | 0 | 10 mV | yes | 47 / 75 s |
 | sum, tt | sum_min_mv | >= 150 mV | 224.99 mV | 224.99 mV | < 10 uV | 15 mV | yes | (same runs) |
+| clock, tt | t_e_ns, t_no_ns | 1-15 ns, >= 1 ns | 3.879, 4.94 ns | 3.88, 4.94 ns | 1 ps | 0.1 ns | yes | 33 / 32 s |
+| ron, tt | ron_mean_ohm, ron_var_ohm | 1000, 800 Ohm | 311.73, 68.883 Ohm | the same to every printed digit | 0 | 100, 80 Ohm | yes (DC) | 2 / 2 s |
 
 ### vntol and abstol
 
