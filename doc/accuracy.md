@@ -56,6 +56,9 @@ whole; the figures are as printed.
 | sum, tt | sum_min_mv | >= 150 mV | 224.99 mV | 224.99 mV | < 10 uV | 15 mV | yes | (same runs) |
 | clock, tt | t_e_ns, t_no_ns | 1-15 ns, >= 1 ns | 3.879, 4.94 ns | 3.88, 4.94 ns | 1 ps | 0.1 ns | yes | 33 / 32 s |
 | ron, tt | ron_mean_ohm, ron_var_ohm | 1000, 800 Ohm | 311.73, 68.883 Ohm | the same to every printed digit | 0 | 100, 80 Ohm | yes (DC) | 2 / 2 s |
+| dc, ss_cold (1.62 V, -40 C) | residual_uv | 300 uV | 2.07 uV (the whole run, README) | 1.911 uV | 0.16 uV | 30 uV | yes (< 5 uV) | - / 103 s |
+| dc, ss_cold | gain_error_pct | 0.2 % | 0.01718 % | 0.01719 % | 0.00001 % | 0.02 % | yes | (same runs) |
+| supply, tt | idd_ua (VCM's current included) | 25 uA | 16.703 uA | 16.703 uA | < 1 nA | 2.5 uA | yes | 33 / 54 s |
 
 ### vntol and abstol
 
