@@ -13,8 +13,8 @@ drawn core (Magic, capacitance only); OTA, CMFB, bias and clock generator schema
 wire loads. Verdict of the run: SIGNOFF PARTIAL (--only spec), every row met.
 
 Run again by `make crossings` on 2026-12-24 on commit 0f03050 (the same circuit and
-benches): SIGNOFF PARTIAL (--only spec), 18 of 18 items passed, and each of the 108
-figures of the table below as printed again, read from the run's values.csv.
+benches): SIGNOFF PARTIAL (--only spec), 18 of 18 items passed, and all 108 figures of
+the table below unchanged (compared with that run's values.csv).
 
 | Corner | Devices | VDD | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
