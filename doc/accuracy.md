@@ -16,8 +16,8 @@ With reltol 1e-4, the configuration's earlier setting, the dc bench at tt on the
 printed held minus input at -0.6, -0.525 and -0.45 V of -146, -136 and -71 uV: a scatter of
 100-200 uV from one level to the next, which the 17-level residual (119-210 uV over the
 corners) measured instead of the circuit. With reltol 1e-5 the same levels read -106, -92
-and -78 uV, a clean line. (Runs of the dc bench on the schematic before the core was drawn;
-design review RV-1.)
+and -78 uV, a clean line. (Runs of the dc bench on the schematic before the core was drawn; MOSH design review,
+RV-1.)
 
 ## The convergence runs
 
@@ -32,8 +32,11 @@ make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=tt
 ```
 
 Runs of 2026-12-24, in the tree of commit 0f03050: the sampler is the extraction of the drawn
-core (capacitance only), the other blocks schematic with wire loads. Each log was read
-whole; the figures are as printed.
+core (capacitance only), the other blocks schematic with wire loads. The figures are as
+each run's log printed them. The runs shared the machine with CI and with each other, so
+the wall times are a rough guide only. The dc runs at ss_hot and ss_cold at 1e-6 ran with
+`--samples 0` (nominal circuit only); their 1e-5 figures are the whole run's of the same
+commit (README, Results).
 
 | Bench, corner | Figure | Limit | reltol 1e-5 | reltol 1e-6 | Move | Tenth of limit | Converged | wall time, 1e-5 / 1e-6 |
 |---|---|---|---|---|---|---|---|---|
@@ -74,7 +77,7 @@ reltol alone.
 reltol=1e-5 is where every precision figure of MOSH has converged: at reltol 1e-6 each
 figure above moved by less than a tenth of its limit, and each residual and held error by
 less than 0.5 uV, a tenth of the 5 uV allowed. Tightening vntol and abstol moved nothing
-that matters. reltol 1e-6 costs 1.5-2.5 times the run time for no change that a row can
-see, and 1e-4 is too coarse (above). The one setting, `options = "reltol=1e-5"`, is in
+that matters. reltol 1e-6 costs up to 2.3 times the run time (dc at tt: 487 against
+211 s) for no change that a row can see, and 1e-4 is too coarse (above). The one setting, `options = "reltol=1e-5"`, is in
 signoff/mosh.toml, signoff/core.toml and crossings/crossings.toml, and every figure in the
 README and doc/ since the core was drawn was measured with it.
