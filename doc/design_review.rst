@@ -54,8 +54,8 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - The model had no source for the transistor offset at the 0 V level.
      - medium
      - The model takes its offset from a zero-input simulation of sampler and OTA.
-     - row ``model_agreement``
-     - later: the model step
+     - row ``model_agreement``; ``model/decks/zero.sp``
+     - covered
    * - DR-6
      - Regular-Vt transmission gates are off at VCM at ss_cold.
      - high
@@ -103,8 +103,8 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - After a long clock stop at 125 C, CMC has leaked and the first samples are wrong.
      - low
      - The datasheet states the dummy samples needed after a stop, from a recorded run.
-     - datasheet
-     - later: the datasheet step
+     - datasheet; ``make restart`` (``doc/restart.md``)
+     - covered outside CI, by a recorded run
    * - SR-1
      - The held output is released as soon as CLK rises: S2 starts to open within a gate
        delay and S4 shorts the outputs a few ns later. A SAR that samples on the same CLK
@@ -175,7 +175,8 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        and cross-side capacitances are printed beside beta; the model takes the term from the
        simulated netlist.
      - ``layout/core_caps.py``; ``doc/layout.md``; row ``model_agreement``
-     - covered for the core; the model later
+     - covered: the model reads C_same and C_cross from the simulated netlist (both zero
+       on the drawn core) and prints them beside beta
    * - RV-9
      - A dummy MIM with a floating plate is an extra device in LVS; touching dummy strips
        fail Magic's capm.7; units on different bottom plates need a 1.48 um capm gap.
@@ -190,12 +191,13 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - The model carries no offset sigma; the datasheet quotes ``offset_sigma`` from the
        same run's table.
      - CI time of the model step
-     - later: the model step
+     - covered: the model has no mismatch term
    * - RV-11
      - A 1 GOhm fixture's current noise through Cs dominates a noise estimate (216 uV a side
        from 1 Hz).
      - medium
      - Noise decks use 1 TH inductor fixtures or noiseless resistors, integrate from fs/N and
        print the total's move when that start moves a decade.
-     - row ``noise``
-     - later: the model step
+     - row ``noise``; ``model/decks/hold.sp``
+     - covered: the noise deck has inductor fixtures only and the bench prints
+       ``noise_start_decade_lower_uv``

@@ -1,0 +1,54 @@
+# Error and noise model
+
+The model predicts the held differential output of one sample from the input and its slope
+at the sampling instant. It is written in Python (model/terms.py), one function a term, and
+takes every parameter from block simulations that the `model` bench runs at the corner it
+is given. Records too long for a transistor run, such as the 1024-sample test tone behind the
+sndr row, go through the model.
+
+## Terms
+
+For a differential input x moving at dx/dt, side P tracks VCM + x/2 and side N tracks
+VCM - x/2. The model follows the charge through the two phases.
+
+| term | equation | parameter from |
+|---|---|---|
+| tracking | each side lags by (1 kOhm + Ron(v)) (Cs + Cbp) dv/dt | track.sp: S1's Ron at 29 levels from 0.55 to 1.25 V a side, and the capacitance the source charges, both from a 10 kHz AC run of the sampler in track |
+| coupling | gain Cs / (Cs + C_same - C_cross) | the simulated netlist: SUMx-to-OUTx capacitors of the extracted sampler; Cs from track.sp |
+| gain | -y / (A0 beta) | ota_dc.sp: the OTA's input difference against its output in hold, by a unity-gain servo fixture; beta from hold.sp |
+| residual | -(G(y) - y/A0) / beta | the same curve G(y) = y / A(y), less its tangent at zero |
+| offset | held output at zero input | zero.sp: the whole circuit with both inputs at VCM, holds 13 to 15 |
+| settling | the held value times the step error of a two-pole loop after 2.5 us | hold.sp: crossover and phase margin of the hold loop by Tian's method |
+| kT/C noise | 2kT / (beta Cs) | Cs from track.sp, beta from hold.sp |
+| OTA noise | integral of the output density from fs/N = 195 Hz to 1 GHz | hold.sp: .noise of the hold configuration with 1 TH inductor fixtures |
+
+The hold transfer is y = g_c x - G(y)/beta + offset, solved by fixed-point iteration, where
+G is the OTA's measured input difference for output y. Gain and residual are the linear and
+the remaining parts of that one curve. beta is |T|/|A| at 10 Hz from the same loop-gain run
+as the phase margin, so it includes every capacitance at SUMx, the OTA's input and the
+extracted wiring among them.
+
+The model carries no mismatch. Offset sigma stays a transistor row (offset_sigma, 30 samples),
+and the datasheet quotes it from the same run's table.
+
+## What the model leaves out
+
+Slewing is not modelled. Each hold starts from zero (S4), and the linear settling error is
+negligible at every corner, so the full-scale step is left to the transistor step bench.
+Clock jitter, the SAR's kickback and the input's coupling into SUMx during the hold are not
+modelled either. The extraction shows no capacitance between SUMx and INx or OUTx, so C_same
+and C_cross read zero on the drawn core.
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the OTA's noise is the
+stationary output noise of the hold configuration, and the sampled kT/C term is added in
+quadrature. The bench prints how much the total moves when the start of the integral moves
+a decade lower.
+
+## Benches
+
+`model` (every corner) prints sndr_db for a 0.6 V-peak differential tone at
+487/1024 x 200 kHz = 95.117 kHz through the 1 kOhm source, 1024 coherent samples, with the
+noise added as seeded Gaussian samples of the estimated rms. It also prints the
+distortion-only SNDR, the harmonics and every parameter. `agree` (typical) runs the dc bench's
+17-level transistor deck and the model in one go, splits both with model/fit.py, and prints
+the largest difference of held error.
