@@ -80,6 +80,12 @@ xsrcn4 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3
 xsrcn5 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsrcn6 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* output load, 1 pF a side (2 fF/um2 x 22.2 um square): it sets the hold loop's noise
+* bandwidth. Without it the sampled noise estimate read 127 uV at ss_hot (stretch 120 uV);
+* the crossover falls from 2.8 to 2.0 MHz there, far above the 0.5 MHz that settling needs.
+xloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * wire loads
 * SUMx wire from the drawn sampler to the input pair (estimate, kept here since the
 * sampler is simulated from its extraction)

@@ -105,7 +105,7 @@ make sim        # the whole circuit at typical (function bench); BENCH=dc CORNER
 make layout     # draws the sampling core: build/gds/mosh_sampler.gds (layout/mosh_sampler.py)
 make test       # Python tests, the core drawn, signoff/core.toml and signoff/mosh.toml whole,
                 # then signoff/pending; fails on a failed test, SIGNOFF FAIL or ERROR
-make pytest     # the fit's tests alone (tests/test_fit.py)
+make pytest     # the Python tests alone (tests/test_fit.py, tests/test_model.py)
 make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=tt   # doc/accuracy.md
 ```
@@ -192,11 +192,12 @@ and the bending at the ends at low supply and high temperature.
 | benches/ | ngspice decks, one per figure family, the SAR array (sar_load.spice) and the dc staircase generator |
 | signoff/ | mosh.toml (the circuit) and core.toml (the drawn core), their locked limits, the pending list |
 | layout/ | mosh_sampler.py (draws the core), core_caps.py (capacitances from its extraction), plot_layout.py (the picture) |
-| model/ | fit.py: least-squares split of the dc pairs into offset, gain error and residual (the dc bench's post script) |
+| model/ | the error and noise model (terms.py), its command benches (bench.py), block decks (decks/), readers (measure.py), spectrum.py, and fit.py: the least-squares split into offset, gain error and residual (also the dc bench's post script) |
 | crossings/ | crossings.toml: the crossings of the ranges, run by `make crossings`, outside CI |
-| scripts/ | readme_results.py (copies signoff's table of results here), held_error.py (the held-error curve) |
-| tests/ | test_fit.py with its inputs in cases/ (made by make_cases.py), and the planted faults in cases/faults/ |
-| doc/ | design_review.rst (findings and their status), failures.md, accuracy.md, crossings.md, layout.md, held_error.md, plots/ |
+| long/ | long.toml: the transistor sine and the restart after a clock stop, run by `make sine` and `make restart`, outside CI |
+| scripts/ | readme_results.py (copies signoff's table of results here), held_error.py (the held-error curve), datasheet_plots.py (the datasheet's plots) |
+| tests/ | test_fit.py and test_model.py with their inputs in cases/ (made by make_cases.py or typed by hand), and the planted faults in cases/faults/ |
+| doc/ | datasheet.md, model.md, design_review.rst (findings and their status), failures.md, accuracy.md, crossings.md, layout.md, held_error.md, sine.md, restart.md, plots/ |
 
 The repeated unit devices of mosh_ota (tail, folding sinks, branch sources) are typed out by
 `cells/mosh_ota_units.py`, and the input staircase of `benches/dc.sp` by

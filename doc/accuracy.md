@@ -72,6 +72,29 @@ against 0.01755 %, vocm_err_mv 5.2511 against 5.2511. The move is 0.05 uV, so ng
 default vntol (1 uV) and abstol (1 pA) do not limit any figure, and the setting names
 reltol alone.
 
+### The error model
+
+The model's two benches were run again at reltol 1e-6, by
+`make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6_agree BENCH=agree CORNER=tt` and
+`make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6_model BENCH=model CORNER=ss_cold` (the
+corner where the model's SNDR is lowest), against `signoff sim signoff/mosh.toml agree
+--corner tt` and `... model --corner ss_cold` at reltol 1e-5. The ss_cold run at 1e-6 was
+made on commit 4beb4da; the other three on the working tree just before it, which differed
+only in model/terms.py (the offset added after the hold loop instead of inside it, a change
+of 2e-4 of an offset under 0.01 uV, and the settling term at 90 deg of phase margin).
+
+| bench, corner | figure | limit | reltol 1e-5 | reltol 1e-6 | move |
+|---|---|---|---|---|---|
+| agree, tt | err_uv | 100 uV | 4.985 uV | 4.607 uV | 0.38 uV |
+| agree, tt | transistors' gain error | - | -0.01747 % | -0.01755 % | 0.00008 % |
+| agree, tt | model's gain error | - | -0.01823 % | -0.01823 % | 0 |
+| model, ss_cold | sndr_db | 60 dB | 68.80 dB | 68.80 dB | 0 |
+| model, ss_cold | sndr_distortion_db, hd3_dbc | - | 71.08 dB, -71.29 dBc | 71.08 dB, -71.29 dBc | 0 |
+| model, ss_cold | noise_uv (an estimate from .noise) | 120 uV (stretch) | 96.75 uV | 96.75 uV | 0 |
+
+The model's parameters come from DC, AC and noise runs, which do not move; the agreement
+figure moves with the transistor side, by less than a tenth of its limit.
+
 ## Conclusion
 
 reltol=1e-5 is where every precision figure of MOSH has converged: at reltol 1e-6 each

@@ -124,3 +124,18 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
 - Fix: as_printed names err_mv in the startup bench, and every figure that can fall far
   below its limit (dc's residual_uv, gain_error_pct and offset_mv, offset's vos_mv, besides
   function, step and droop, which had it).
+
+## Sampled noise over the stretch limit hot
+- Block: mosh_ota. Seen: model bench, `signoff sim signoff/mosh.toml model --corner ss_hot`
+  on 4beb4da: 126.96 uV rms (an estimate from .noise) against the stretch limit of 120 uV;
+  the OTA's share is 112.7 uV, above the architecture's 80 uV budget, and kT/C is 58.5 uV.
+- Cause: the NMOS folding sinks. .noise of the hold deck with per-device totals (the hold
+  deck's noise line with pts_per_summary 1, a scratch run at ss_cold) gives 19.3 uV from
+  each of the twelve sink units, 67 uV together, against 36 uV from the input pair: the
+  sinks carry the tail's current plus the branches' at a small overdrive, so their gm is
+  large beside the pair's. The budget assumed the branch current alone.
+- Fix: a 1 pF MIM load on each OTA output (mosh_ota), which narrows the hold loop's noise
+  bandwidth: the crossover at ss_hot falls from 2.8 to 2.0 MHz, far above the 0.5 MHz that
+  settling needs, and a trial run of the model bench at ss_hot on a copy of 4beb4da with the
+  two capacitors read 112.28 uV (OTA 95.84 uV). A lower sink gm would need a larger overdrive,
+  which the output swing at the low supply cannot spare.
