@@ -45,8 +45,9 @@ onto a floating plate, so their signal-dependent charge never reaches the held s
 | IBIAS | in | 1.0 uA | bias current, flowing in from the supply side |
 | VCM | in | 0.9 V | common-mode reference of input and output |
 
-The held output is released within a gate delay of CLK rising (S2 starts to open 0.13 ns
-after CLK at ff_cold, and S4 starts to short the outputs 5 ns after it), so the SAR's
+The held output is released within a gate delay of CLK rising (S2 starts to open 0.15 ns
+after CLK at ff_cold, and S4 starts to short the outputs 5.8 ns after it, in the whole run
+of the Results), so the SAR's
 sampling switch must be open before CLK rises. The clock bench prints both times
 (`t_out_valid_ns`, `t_reset_ns`).
 
@@ -56,30 +57,30 @@ The table below is signoff's `spec/table.md` from the whole run named above it, 
 corner. Every transistor row simulates the sampling network from the extraction of the
 drawn core (capacitance), and the other blocks from the schematic with junction areas and
 estimated wire loads. It is copied in by `make results RUN="..."`
-(scripts/readme_results.py) after `make test`. How the simulator tolerances were chosen is
+(scripts/readme_results.py) after a whole run. How the simulator tolerances were chosen is
 in doc/accuracy.md.
 
 <!-- results: begin -->
-Whole run: `make test` (`signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) by `bash .ci/run` on a clean clone of commit 0f03050, 2026-12-24: SIGNOFF PASS core, SIGNOFF OPEN mosh (open: sndr and model_agreement, the error model not built yet; the fault summing_switch_late not caught). Every corner, reltol 1e-5. Every transistor row simulates the sampling network from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are.
+Whole run: `signoff run signoff/mosh.toml` on commit d1fb911, 2026-12-24: SIGNOFF OPEN mosh (open: the fault summing_switch_late is not caught, a listed miss). Every corner, reltol 1e-5. Every transistor row simulates the sampling network from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1059 | mV | tt | 0.1059 | 0.1059 | met on the schematic |
-| the same held-output error at every corner | at most 2.3 | 0.1258 | mV | ss_hot | 0.105 | 0.1258 | met on the schematic |
-| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1259 | mV | ss_hot | 0.1052 | 0.1259 | met on the schematic |
-| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 8.53 | uV | ss_hot | 0.6649 | 8.53 | met on the schematic |
-| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.01955 | % | ss_hot | 0.01718 | 0.01955 | met on the schematic |
+| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.106 | mV | tt | 0.106 | 0.106 | met on the schematic |
+| the same held-output error at every corner | at most 2.3 | 0.1247 | mV | ss_hot | 0.1052 | 0.1247 | met on the schematic |
+| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1234 | mV | ss_hot | 0.1053 | 0.1234 | met on the schematic |
+| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 7.063 | uV | ss_hot | 1.223 | 7.063 | met on the schematic |
+| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.01938 | % | ss_hot | 0.01714 | 0.01938 | met on the schematic |
 | input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 2.3801 | mV | tt, sigma of 30 samples | 2.3801 | 2.3801 | met on the schematic |
-| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0002002 | mV | ff_cold | 0 | 0.0002002 | met on the schematic |
-| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 85.175 | deg | ss_cold | 85.175 | 85.674 | met on the schematic |
-| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 87.523 | deg | ss_cold | 87.523 | 89.085 | met on the schematic |
-| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.703 | uA | tt | 16.703 | 16.703 | met on the schematic |
-| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 |  | dB |  |  |  | not measured |
-| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 |  | uV |  |  |  | not measured |
+| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0001 | mV | ff_cold | 0 | 0.0001 | met on the schematic |
+| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 86.46 | deg | ss_cold | 86.46 | 86.839 | met on the schematic |
+| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 88.316 | deg | ss_cold | 88.316 | 89.407 | met on the schematic |
+| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.706 | uA | tt | 16.706 | 16.706 | met on the schematic |
+| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 69.19 | dB | ss_cold | 69.19 | 73.12 | met on the schematic |
+| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 | 4.82 | uV | tt | 4.82 | 4.82 | met on the schematic |
 | drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 7.5e-05 | mV | ff_cold temp=125 | 2.5e-05 | 7.5e-05 | met on the schematic (stretch) |
-| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 |  | uV |  |  |  | not measured (stretch) |
-| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 7.6786 | mV | ff_cold | 0.9602 | 7.6786 | met on the schematic |
-| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.4 | ns | ff_cold | 2.4 | 6.382 | met on the schematic |
+| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 | 112.28 | uV | ss_hot | 85.82 | 112.28 | met on the schematic (stretch) |
+| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 7.6493 | mV | ff_cold | 0.9532 | 7.6493 | met on the schematic |
+| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.4 | ns | ff_cold | 2.4 | 6.383 | met on the schematic |
 | later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 2.99 | ns | ff_cold | 2.99 | 8.38 | met on the schematic |
 | time PH2 stays above 90 % in one hold | at least 2.45 | 2.4827 | us | ss_hot | 2.4827 | 2.4931 | met on the schematic |
 | CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.15 | ns | ff_cold | 0.15 | 0.28 | met on the schematic |
@@ -88,11 +89,11 @@ Whole run: `make test` (`signoff run signoff/core.toml`, then `signoff run signo
 | S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3906.4 | Ohm | ss_cold | 875.9 | 3906.4 | met |
 | S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met |
 | the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.47966 | V | ss_hot | 0.47776 | 0.47966 | met on the schematic |
-| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 213.9 | mV | ss_cold | 213.9 | 229.69 | met on the schematic |
+| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 204.38 | mV | ss_cold | 204.38 | 217.2 | met on the schematic |
 | VCMI at fast devices, 1.62 V, 125 C, the row vcmi's limits (DR-9) | at least 0.42, at most 0.52 | 0.47794 | V | ff_cold temp=125 vdd=1.62 | 0.47794 | 0.47794 | met on the schematic |
-| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 1.477 | uV | tt sample 1 | 1.005 | 1.477 | met on the schematic |
-| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.01816 | % | tt sample 10 | 0.01622 | 0.01816 | met on the schematic |
-| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 10.207 | mV | tt sample 3 | 1.2295 | 10.207 | met on the schematic |
+| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 2.481 | uV | tt sample 4 | 0.8638 | 2.481 | met on the schematic |
+| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.01808 | % | tt sample 7 | 0.01605 | 0.01808 | met on the schematic |
+| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 10.072 | mV | tt sample 4 | 1.1188 | 10.072 | met on the schematic |
 <!-- results: end -->
 
 Rows that are not met, and parts of the specification not built yet, are in
@@ -108,6 +109,9 @@ make test       # Python tests, the core drawn, signoff/core.toml and signoff/mo
 make pytest     # the Python tests alone (tests/test_fit.py, tests/test_model.py)
 make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=tt   # doc/accuracy.md
+make sine       # the 95 kHz test tone through the whole circuit at tt, ss_cold, ss_hot (doc/sine.md)
+make restart    # the first holds after a clock stop at 125 C (doc/restart.md)
+make sim BENCH=model CORNER=ss_cold   # the error model at one corner; BENCH=agree at tt
 ```
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice, Magic, netgen,
@@ -117,14 +121,15 @@ failed is on the pending list. `.ci/run` installs what it needs and runs `make t
 
 ## Block budgets
 
-Budgets are from the architecture. Measured values are at tt with reltol 1e-5, each from the
-run named, `signoff sim signoff/mosh.toml BENCH --corner tt` of 2026-12-24 on commit 08a8d91:
-the sampling network is the extraction of the drawn core (capacitance only), every other
-block the schematic with estimated wire loads.
+Budgets are from the architecture. Measured values are at tt with reltol 1e-5, each printed
+by the bench named in the whole run of the Results (`signoff run signoff/mosh.toml` on
+commit d1fb911): the sampling network is the extraction of the drawn core (capacitance
+only), every other block the schematic with estimated wire loads. Noise figures are
+estimates from .noise.
 
 | quantity | budget | measured | run |
 |---|---|---|---|
-| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 16.70 uA | supply |
+| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 16.71 uA | supply |
 | of which drawn from VCM (VCMI divider and the switched charge of Cs) | - | 1.04 uA | supply |
 | OTA current | 12.0 uA | 11.74 uA | loop (op) |
 | bias current, IBIAS excluded | 3.0 uA | 2.63 uA | loop (op) |
@@ -133,9 +138,9 @@ block the schematic with estimated wire loads.
 | OTA DC gain at VCM | >= 72 dB | 75.8 dB | loop |
 | feedback factor beta in hold, extracted core (schematic: 0.934) | - | 0.911 | loop |
 | gain term 1/(A beta) | - | 0.0178 % | loop |
-| loop unity-gain frequency, hold | >= 3 MHz GBW | 3.52 MHz | loop |
-| phase margin, differential, hold | >= 65 deg target | 85.7 deg | loop |
-| phase margin, common mode, hold / track | >= 65 deg target | 88.8 / 88.1 deg | loop |
+| loop unity-gain frequency, hold | >= 3 MHz GBW | 2.56 MHz, lowered by the OTA's 1 pF output loads for noise (doc/failures.md); settling 0 mV at every corner | loop |
+| phase margin, differential, hold | >= 65 deg target | 86.8 deg | loop |
+| phase margin, common mode, hold / track | >= 65 deg target | 89.2 / 88.7 deg | loop |
 | smallest saturation margin in the OTA | >= 50 mV | 91 mV | loop (op) |
 | early gap t_e | 1-15 ns | 3.88 ns | clock |
 | non-overlap t_no | >= 1 ns | 4.94 ns | clock |
@@ -143,8 +148,12 @@ block the schematic with estimated wire loads.
 | S1 on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 312 / 69 Ohm | ron |
 | S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.36 / 8.29 kOhm | ron |
 | VCMI | 0.42-0.52 V | 0.478 V | sum |
-| lowest SUMx at +-0.66 V | >= 150 mV | 225 mV | sum |
+| lowest SUMx at +-0.66 V | >= 150 mV | 213 mV | sum |
 | output common mode against VCM | <= 30 mV | 5.2 mV | function |
+| sampled noise, kT/C, 2kT/(beta Cs) | 65 uV at 125 C | 53.9 uV (58.5 uV at ss_hot) | model |
+| sampled noise, OTA in hold | <= 80 uV | 87.7 uV (95.8 uV at ss_hot) | model |
+| sampled noise, total | <= 103 uV (stretch limit 120) | 102.9 uV (112.3 uV at ss_hot) | model |
+| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 97.1 dB at tt, 71.1 dB at ss_cold | model |
 
 The drawn core (doc/layout.md; `make layout`, extraction by `signoff extract
 signoff/core.toml mosh_sampler` and `python3 layout/core_caps.py`):
@@ -183,6 +192,22 @@ and what sets it: the 1/(A beta) term from the OTA's DC gain and the capacitance
 and the bending at the ends at low supply and high temperature.
 
 ![held error against input](doc/plots/held_error.png)
+
+## Error model and datasheet
+
+The error and noise model (doc/model.md) predicts each held sample from the input and its
+slope: tracking through the 1 kOhm source and S1's Ron(v), the hold loop's gain curve,
+the SUMx-to-OUTx coupling, the offset at zero input, settling, and the sampled noise. Its
+`model` bench runs the block simulations it needs at each corner (model/decks/) and prints
+the SNDR of the 95.117 kHz test tone over 1024 coherent samples. At the worst corner,
+ss_cold, the model gives 69.19 dB, of which distortion alone 71.08 dB, against the
+specification's 60 dB (whole run on d1fb911). The `agree` bench puts the model beside the
+dc bench's transistors at tt: 4.82 uV apart at most over the 17 levels (limit 100 uV).
+The planted slip s1p_one_finger (S1's PMOS with one finger of twelve, drawn and in the
+schematic) takes the model's SNDR to 55.8 dB at ss_cold and is caught.
+
+doc/datasheet.md gives the key parameters over the corners, the interface, the phases, the
+rule for the SAR, the restart after a clock stop and the plots.
 
 ## Repository
 

@@ -1,0 +1,203 @@
+# MOSH track-and-hold datasheet
+
+MOSH is the input track-and-hold of a 10-bit SAR converter in an automotive sensor
+interface. It takes a fully differential input of +-0.6 V around 0.9 V, samples it at
+200 kS/s and holds it on the SAR's 2 pF capacitor array, from one 1.62-1.98 V supply on
+SKY130, at -40 to 125 C, drawing under 25 uA.
+
+It is a flip-around circuit. In track each side's sampling capacitor Cs (3 pF of MIM)
+charges to the input through the input switch S1, while S3 holds its top plate at the
+OTA's input common mode VCMI and S4 shorts the two outputs together. In hold S2 connects
+the bottom plate of each Cs to the OTA's output, so the same capacitor that took the
+sample becomes the feedback path. No capacitor ratio sets the gain, which is one less a
+small term set by the OTA's DC gain and the capacitance at the summing node.
+
+Sampling is done at the bottom plate. The summing-node switches S3 open first, on an early
+phase, while the top plates sit at the fixed VCMI, so the charge they release does not
+depend on the signal and is the same on both sides. The input switches S1 open a few
+nanoseconds later onto plates that now float, so their channel charge, which does depend on
+the signal, has no path onto Cs. The falling edge of the early phase is therefore the
+sampling instant. What is left of the input switch is its resistance, which varies with the
+input level and delays the tracked signal by a level-dependent time constant.
+
+The circuit has five blocks: the sampling network (drawn), a folded-cascode OTA,
+switched-capacitor common-mode feedback, a cascode bias generator and a non-overlapping
+clock generator that makes the early phase.
+
+## Key parameters
+
+Min and max are over the four corners of the specification (tt at 1.8 V and 27 C; ss at
+1.62 V and -40 C; ss at 1.62 V and 125 C; ff at 1.98 V and -40 C), and typ is the value at
+tt. Every figure comes from one run, `signoff run signoff/mosh.toml` on commit d1fb911
+(2026-12-24, reltol 1e-5), unless its row says otherwise. Transistor figures simulate the
+sampling network from the extraction of its drawn layout (Magic, capacitance only) and the
+OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated
+wire loads. Model figures come from the error model (Error and noise model), whose
+parameters the model bench takes from block simulations at the same corner.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Held error, \|held - input\| | -0.6, 0 and +0.6 V differential, end of hold; the specification's limit 2.3 mV | 0.1052 | 0.106 | 0.1247 | mV | transistors, function bench |
+| Held error after power-up | +0.6 V, the hold ending 100 us after a 10 us supply ramp | 0.1053 | 0.106 | 0.1234 | mV | transistors, startup bench |
+| Residual after a straight line | 17 DC levels across +-0.6 V differential; the specification's limit 300 uV | 1.22 | 1.22 | 7.06 | uV | transistors, dc bench |
+| Gain error before trim | slope of that line less one; the specification's limit 0.2 % | -0.01938 | -0.01747 | -0.01714 | % | transistors, dc bench |
+| Input-referred offset, sigma | before trim, 30 fixed-seed mismatch samples at tt; the specification's limit 4 mV | | 2.38 | | mV | transistors, offset bench |
+| Settling error | end of a 2.5 us hold after a -0.6 to +0.6 V step; the specification's limit 0.6 mV | 0 | 0 | 0.0001 | mV | transistors, step bench |
+| Droop | over a 2.5 us hold at 125 C, +0.6 V held; the specification's stretch limit 0.3 mV | 0.025 | 0.025 | 0.075 | uV | transistors, droop bench |
+| SNDR | 0.6 V peak differential, 95.117 kHz, 1 kOhm source, 1024 coherent samples, noise included; the specification's limit 60 dB at the worst corner | 69.19 | 72.42 | 73.12 | dB | model, model bench |
+| SNDR without noise | the same tone, distortion and settling only | 71.08 | 97.14 | 118.3 | dB | model, model bench |
+| Sampled noise, rms differential, input-referred (estimate from .noise) | kT/C and the OTA's noise in hold; the specification's stretch limit 120 uV | 85.82 | 102.91 | 112.28 | uV | model, model bench |
+| Model against transistors | largest \|difference of held error\| over the 17 DC levels, tt; the specification's limit 100 uV | | 4.82 | | uV | model and transistors, agree bench |
+| Supply current | whole periods at 200 kS/s, bias current, clock generator and the current from VCM included, tt; the specification's limit 25 uA | | 16.71 | | uA | transistors, supply bench |
+| Current drawn from VCM | included in the supply current above | | 1.04 | | uA | transistors, supply bench |
+| OTA DC gain | outputs at VCM | 75.05 | 75.78 | 75.88 | dB | loop bench |
+| Feedback factor beta | hold, Cs against everything at the summing node | 0.9039 | 0.9111 | 0.9235 | | loop bench |
+| Hold loop crossover | differential, SAR load and CMFB capacitors | 2.04 | 2.56 | 3.29 | MHz | loop bench |
+| Hold loop phase margin | as above; the specification's limit 55 deg | 86.46 | 86.84 | 86.84 | deg | loop bench |
+| Common-mode loop phase margin | hold / track, each judged | 88.32 | 89.21 / 88.70 | 89.41 | deg | loop bench |
+| Output common mode against VCM | track | 0.95 | 5.23 | 7.65 | mV | transistors, function bench |
+| S1 on-resistance, mean | 0.6-1.2 V a side | 189 | 312 | 568 | Ohm | extracted sampler, ron bench |
+| S1 on-resistance, peak to edge | 0.6-1.2 V a side | 7.8 | 68.9 | 587 | Ohm | extracted sampler, ron bench |
+| S2 on-resistance, highest | 0.6-1.2 V | 876 | 1456 | 3906 | Ohm | extracted sampler, ron bench |
+| S4 on-resistance | at VCM | 4.36 | 8.29 | 22.5 | kOhm | extracted sampler, ron bench |
+| Cs | one side, with its fringe to the bottom plate | 2.774 | 3.131 | 3.509 | pF | extracted sampler, model bench (track deck) |
+| VCMI, the OTA's input common mode | from VCM by a resistor ratio | 0.4778 | 0.4785 | 0.4797 | V | sum bench |
+| Lowest summing-node voltage | +-0.66 V differential, 10 % over full scale | 204 | 213 | 217 | mV | transistors, sum bench |
+
+The gain error is negative at every corner (the held output falls short of the input by
+1/(A beta)), and the table gives its signed value; the specification's row judges its
+magnitude. Over 10 fixed-seed mismatch samples at tt the residual stays below 2.48 uV, the
+gain error below 0.0181 % and the output common mode within 10.1 mV of VCM (the same run).
+
+## Signal interface
+
+Pins in the order of the subcircuit mosh_top:
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V | one supply, also the switch bodies |
+| INP, INN | in | VCM +- 0.3 V a side | differential input, +-0.6 V full scale, driven through 1 kOhm a side |
+| OUTP, OUTN | out | VCM +- 0.3 V a side | held output into the SAR array, 2 pF a side; valid while CLK is low |
+| CLK | in | CMOS, 200 kHz, 50 % | high is track, the falling edge is the sampling instant |
+| IBIAS | in | 1.0 uA | bias current, flowing into the pin from the supply side |
+| VCM | in | 0.9 V | common-mode reference of input and output; loaded by the VCMI divider and Cs's switched charge, 1.04 uA at tt (supply bench) |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -40 | 27 | 125 | C | |
+| VCM | | 0.9 | | V | the same at every corner |
+| IBIAS | | 1.0 | | uA | sunk from VDD into the pin |
+| Differential input | -0.6 | | +0.6 | V | full scale; up to +-0.66 V (10 % over) the summing node stays above 150 mV |
+| Input common mode | | VCM | | V | |
+| Source resistance | | 1 | | kOhm | a side |
+| Load | | 2 | | pF | a side, the SAR array of 16 MIM units of 125 fF, grouped 8-4-2-1-1 |
+| CLK | | 200 | | kHz | 50 % duty cycle; the benches drive it from a kit inverter (sky130_fd_sc_hd__inv_2) fed with 0.5 ns edges |
+
+## Phases and timing
+
+The clock generator turns CLK into five phases. A cross-coupled NOR pair keeps track and
+hold from overlapping, and each complement is made from its own true phase, so both halves
+of a transmission gate are open before the other phase starts.
+
+| Phase | High during | Drives | Order |
+|---|---|---|---|
+| PH1E | track | S3, top plates to VCMI | falls first, after CLK falls: the sampling instant |
+| PH1, PH1B | track | S1, input to bottom plate; S4, output short; CMFB | fall after PH1E is low |
+| PH2, PH2B | hold | S2, bottom plate onto the output (the flip); CMFB | fall after CLK rises, before PH1E rises |
+
+Timing at the corners, from the clock bench on the whole circuit (transistors, schematic
+clock generator with estimated wire loads):
+
+| Interval | Definition | Min | Typ | Max | Limit | Unit | Run |
+|---|---|---|---|---|---|---|---|
+| Early gap t_e | PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising | 2.40 | 3.88 | 6.38 | 1 to 15 | ns |
+| Non-overlap t_no | later of PH1 10 % and PH1B 90 % to the earlier of PH2 10 % rising and PH2B 90 % falling, and the same at the other edge with PH1E | 2.99 | 4.94 | 8.38 | at least 1 | ns |
+| Hold window | PH2 above 90 % in one hold | 2.483 | 2.489 | 2.493 | at least 2.45 | us |
+| Output valid | CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising) | 0.15 | 0.20 | 0.28 | at least 0 | ns |
+| Output reset | CLK 50 % rising to S4 starting to short the outputs (PH1 10 % rising or PH1B 90 % falling) | 5.83 | 9.20 | 15.33 | - | ns |
+
+## Interface to the SAR
+
+The SAR array is the load throughout: it follows the output during hold and keeps the
+sample when its own sampling switch opens. The held output is valid while CLK is low and
+is released within a gate delay of CLK rising, when S2 starts to open; a few nanoseconds
+later S4 shorts the outputs for the next track. The SAR's sampling switch must therefore be
+open before CLK rises. The settling figure above is taken at the end of the hold, so the
+switch should open late in the hold. The output-valid interval, at least 0.15 ns at every
+corner, only shows that the output is never released before CLK rises; it leaves no margin
+for a switch opened by that same edge.
+
+## Restart after a clock stop
+
+While the clock is stopped, the common-mode feedback capacitors are not refreshed and leak,
+most at 125 C, so the first holds after the clock starts again can be off by more than the
+steady error. A converter discards a number of samples after a restart. That number will be
+given here from the restart runs at 125 C: the whole circuit on transistors, the clock
+stopped for a set time with CLK held high (track) or low (the last sample held), then the
+first 40 holds after the restart, each hold counted valid within half an LSB (0.59 mV) of the
+steady held error.
+
+| Corner | CLK while stopped | Stop | First hold, from steady | Worst hold, from steady | Samples to discard | Run |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | high | TBD | TBD mV | TBD LSB | TBD | TBD |
+| ss, 1.62 V, 125 C | low | TBD | TBD mV | TBD LSB | TBD | TBD |
+| ff, 1.98 V, 125 C | high | TBD | TBD mV | TBD LSB | TBD | TBD |
+| ff, 1.98 V, 125 C | low | TBD | TBD mV | TBD LSB | TBD | TBD |
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every
+noise figure of MOSH is an estimate from .noise and is labelled as one. The estimate adds
+two terms in quadrature, each an rms differential voltage referred to the input. The first
+is the kT/C noise left on the top plates when S3 opens, which the flip refers to the input
+as 2kT/(beta Cs). The second is the noise of the OTA, CMFB and bias at the held output, from
+a .noise analysis of the hold configuration integrated from fs/N (200 kS/s over 1024
+samples, 195 Hz) to 1 GHz. The flip-around has a gain of one, so that output noise is also
+its input-referred value. The model bench prints how much the total moves when the
+integral starts a decade lower.
+
+| Noise term (estimate from .noise) | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| kT/C, 2kT/(beta Cs) | 44.57 | 53.90 | 58.49 | uV rms |
+| OTA, CMFB and bias in hold | 73.34 | 87.67 | 95.84 | uV rms |
+| Total, input-referred (estimate from .noise) | 85.82 | 102.91 | 112.28 | uV rms |
+| Move of the total when the integral starts a decade lower | 0.37 | 0.40 | 0.43 | uV |
+
+## Plots
+
+![held error against input](plots/held_error.png)
+
+Held error against input at 17 DC levels, every corner and crossing, with the residual
+after the straight line and the mismatch samples at tt. Transistors, sampler from its
+extraction. Generated by scripts/held_error.py from the whole run on d1fb911 and from the
+crossings run on the same commit (Held error against input).
+
+![S1 on-resistance](plots/s1_ron.png)
+
+S1's on-resistance against input level a side at every corner, with the 0.6-1.2 V input
+range shaded. The sampler is the extraction of its drawn layout; the sweep is the model
+bench's track deck. Generated by scripts/datasheet_plots.py from the whole run on d1fb911.
+
+![hold loop gain](plots/hold_loop.png)
+
+Loop gain of the hold configuration at every corner, magnitude and phase, with the
+crossover marked and the phase margin in the legend. Extracted sampler, OTA, CMFB and bias
+from the schematic with estimated wire loads, SAR load included; the model bench's hold deck.
+Generated by scripts/datasheet_plots.py from the whole run on d1fb911.
+
+![model spectrum](plots/model_spectrum.png)
+
+Spectrum of the model's held record of the test tone at the worst corner, ss_cold, where
+S1's on-resistance varies most: 1024 coherent samples (487 cycles), no window, with the
+noise as an estimate from .noise and without it. Model, with parameters from the block
+simulations at that corner. Generated by scripts/datasheet_plots.py from the whole run on
+d1fb911.
+
+![sampler layout](plots/mosh_sampler_layout.png)
+
+The drawn sampling core, 104.92 x 82.52 um: eight MIM units of Cs in a common-centroid
+array inside dummy strips, P-side switches above and N-side below. Drawn by layout/plot_layout.py
+from the core's GDS (The drawn sampling core).
