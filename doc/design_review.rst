@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before circuits were built: a first round on ordinary operation,
 limits and budgets (DR-1 to DR-13) and a second reading of the plan against the
 specification (SR-1). The first circuit was then reviewed as built (RV-1 to RV-6), and the
-plan for the drawn core and the model was read against it (RV-7 to RV-11). Each case below
+plan for the drawn core and the model was read against it (RV-7 to RV-11). The change to the
+OTA's load that the model's noise estimate called for was worked through the same way
+(RV-12). Each case below
 was worked through on the plan or on the circuit. The last two columns name the bench, row,
 test or run that covers the fix and where it stands. "Covered" means that the bench runs in
 ``make test`` at every corner and its row is judged; "later" names the step that brings it.
@@ -166,7 +168,9 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - ``summing_switch_last`` (S3 on PH2B, drawn in the layout script and the schematic
        alike) and the layout fault of ``signoff/core.toml`` are caught; ``summing_switch_late``
        (S3 on PH1) acts but is not caught, because S1's PMOS half still releases the bottom
-       plate last, and is a listed miss in ``signoff/pending``
+       plate last, and is a listed miss in ``signoff/pending``; the model's slip
+       ``s1p_one_finger`` (S1's PMOS with one finger of twelve, in the layout script and the
+       schematic alike) is caught by ``sndr`` at ss_cold (55.8 dB, whole run on d1fb911)
    * - RV-8
      - A SUMx-to-OUTx capacitance is extra feedback in hold that the loop does not divide
        down: 1 fF is -0.033 % of gain, about -200 uV at +0.6 V.
@@ -201,3 +205,16 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - row ``noise``; ``model/decks/hold.sp``
      - covered: the noise deck has inductor fixtures only and the bench prints
        ``noise_start_decade_lower_uv``
+   * - RV-12
+     - The OTA's noise in hold is above its 80 uV budget: the folding sinks carry the tail's
+       current at a small overdrive and give 67 uV of the output noise against 36 uV from
+       the input pair, so the sampled noise estimate reads 127 uV at ss_hot against the
+       stretch limit of 120 uV.
+     - low (stretch row)
+     - A 1 pF MIM load on each OTA output narrows the hold loop's noise bandwidth
+       (crossover 2.8 to 2.0 MHz at ss_hot). The larger load slows the slewed step and both
+       loops, so settling, startup and the phase margins are judged again at every corner.
+     - rows ``noise``, ``settling``, ``startup``, ``phase_margin``, ``cm_phase_margin``;
+       ``make crossings``
+     - covered: noise 112.28 uV at ss_hot, settling 0.0001 mV, phase margin 86.46 deg at
+       worst (whole run on d1fb911)
