@@ -11,10 +11,10 @@ python3 scripts/held_error.py --csv doc/held_error.csv --png doc/plots/held_erro
 
 from the dc bench's 17 (input, held output) pairs (dc_pairs.txt in each run folder, full
 precision) and the loop bench's 1/(A beta) term, of two runs of 2026-12-24, both at reltol
-1e-5 (converged: doc/accuracy.md): the whole run named in the README's Results (`make
-test` on a clean clone of commit 0f03050), at the corners of signoff/mosh.toml, tt (1.8 V,
+1e-5 (converged: doc/accuracy.md): the whole run named in the README's Results (`signoff
+run signoff/mosh.toml` on commit d1fb911), at the corners of signoff/mosh.toml, tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V,
--40 C); and `make crossings` on the same commit's circuit, at the six crossings of
+-40 C); and the crossings run on the same commit, at the six crossings of
 doc/crossings.md. The sampling network is the extraction of the drawn core (capacitance),
 the other blocks schematic with wire loads. The grey curves are the 10 fixed-seed mismatch
 samples at tt, residual only (their held error is mostly their offset, a few mV).
@@ -32,19 +32,20 @@ gain error of each corner matches the term that the loop bench predicts from A a
 
 | corner | A (loop bench) | beta | -1/(A beta) | fitted gain error | worst residual |
 |---|---|---|---|---|---|
-| tt | 75.78 dB | 0.9111 | -0.0178 % | -0.0175 % | 1.06 uV |
-| ss_cold | 75.88 dB | 0.9235 | -0.0174 % | -0.0172 % | 2.07 uV |
-| ss_hot | 75.47 dB | 0.9160 | -0.0184 % | -0.0196 % | 8.53 uV |
-| ff_cold | 75.05 dB | 0.9039 | -0.0196 % | -0.0187 % | 0.66 uV |
-| slow_cold (crossing; the same figures as ss_cold) | 75.88 dB | 0.9235 | -0.0174 % | -0.0172 % | 2.07 uV |
-| fast_hot_low (crossing) | 73.10 dB | 0.8963 | -0.0247 % | -0.0255 % | 9.87 uV |
-| ss_rc_low_cold (crossing) | 75.88 dB | 0.9052 | -0.0177 % | -0.0175 % | 1.75 uV |
-| ss_rc_low_hot (crossing) | 75.47 dB | 0.8960 | -0.0188 % | -0.0199 % | 8.66 uV |
-| ff_rc_high_cold (crossing) | 75.05 dB | 0.9225 | -0.0192 % | -0.0185 % | 0.49 uV |
-| ff_rc_high_hot (crossing) | 73.51 dB | 0.9156 | -0.0231 % | -0.0228 % | 3.73 uV |
+| tt | 75.78 dB | 0.9111 | -0.0178 % | -0.0175 % | 1.22 uV |
+| ss_cold | 75.88 dB | 0.9235 | -0.0174 % | -0.0171 % | 2.30 uV |
+| ss_hot | 75.47 dB | 0.9160 | -0.0184 % | -0.0194 % | 7.06 uV |
+| ff_cold | 75.05 dB | 0.9039 | -0.0196 % | -0.0185 % | 2.57 uV |
+| slow_cold (crossing; the same figures as ss_cold) | 75.88 dB | 0.9235 | -0.0174 % | -0.0171 % | 2.30 uV |
+| fast_hot_low (crossing) | 73.10 dB | 0.8963 | -0.0247 % | -0.0255 % | 9.76 uV |
+| ss_rc_low_cold (crossing) | 75.88 dB | 0.9052 | -0.0177 % | -0.0175 % | 1.83 uV |
+| ss_rc_low_hot (crossing) | 75.47 dB | 0.8960 | -0.0188 % | -0.0200 % | 8.71 uV |
+| ff_rc_high_cold (crossing) | 75.05 dB | 0.9225 | -0.0192 % | -0.0172 % | 11.11 uV |
+| ff_rc_high_hot (crossing) | 73.51 dB | 0.9156 | -0.0231 % | -0.0216 % | 5.99 uV |
 
 Each term is as the loop bench printed it (gain_term_pct). The fitted gain error follows
-the term within 0.0012 % everywhere. beta moves with the capacitor corner (MIM against
+the term within 0.0012 % everywhere but at ff_rc_high_cold, where it is 0.0020 % smaller
+(below). beta moves with the capacitor corner (MIM against
 the OTA's gate capacitance at SUMx) and A falls hot, most at the fast corner.
 
 The offset of the nominal circuit is below 0.1 uV at every corner: the circuit is
@@ -63,17 +64,19 @@ by 0.023 and adds 0.0005 % of gain error, 3 uV at 0.6 V.
 
 ## What bends it at the ends
 
-The residual after the straight line is 1-2 uV at tt and ss_cold, under 1 uV at ff_cold
-(1.98 V), and 8.5 uV at ss_hot (1.62 V, 125 C), where the curve is compressive: the held
+The residual after the straight line is 1-3 uV at tt, ss_cold and ff_cold, and 7.1 uV at
+ss_hot (1.62 V, 125 C), where the curve is compressive: the held
 output falls further short of the input at both ends than the line says, and the cubic
 part also pulls the fitted gain error 0.0012 % past the loop's term. Among the crossings
-(doc/crossings.md) the fast devices hot at the low supply give the largest residual, 9.9
-uV. The bending is largest at the low supply and at 125 C, where the OTA's DC gain falls
+(doc/crossings.md) the fast devices hot at the low supply give 9.8 uV. At ff_rc_high_cold
+the curve bends the other way, toward a smaller error at the ends, and reads 11.1 uV; the
+error model's static gain curve does not show that term, and its cause is not found yet
+(doc/crossings.md). The bending is largest at the low supply and at 125 C, where the OTA's DC gain falls
 as each output swings 0.3 V from the common mode and the output cascodes lose headroom: an
 open-loop deck during design read 69.4 dB at ss_hot with the outputs at VCM +-0.3 V
 (Design failures, section 'OTA gain below 66 dB hot with the outputs at VCM +-0.3 V'),
 against 75.5 dB at the common mode in the loop bench. That deck was not rerun on the
 present circuit, and the loop bench prints A only at the common mode, so this is the cause
 the figures point to, not one measured here. It is not leakage: the droop bench reads at
-most 0.075 uV over a 2.5 us hold at 125 C (row droop). Every residual is below 3.3 % of
-the 300 uV limit, and the worst mismatch sample at tt reads 1.48 uV.
+most 0.075 uV over a 2.5 us hold at 125 C (row droop). Every residual is below 3.8 % of
+the 300 uV limit, and the worst mismatch sample at tt reads 2.48 uV.
