@@ -5,7 +5,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim accuracy test pytest layout layout-png crossings pending results clean
+.PHONY: sim accuracy test pytest layout layout-png crossings sine restart pending results clean
 
 # one bench at one corner (default: the whole circuit at typical)
 sim:
@@ -36,6 +36,19 @@ layout-png: layout
 # each block's shortest bench at the crossings of the ranges, once, outside CI (doc/crossings.md)
 crossings: layout
 	signoff run crossings/crossings.toml --only spec
+
+# a coherent 95 kHz sine, 1024 held samples, at tt, ss_cold and ss_hot side by side: about an
+# hour; outside CI, needs build/gds/mosh_sampler.gds from make layout (doc/sine.md)
+sine:
+	signoff sim long/long.toml sine --corner tt,ss_cold,ss_hot -j 3 --out build/signoff/long-sine
+
+# the first holds after a clock stop of 1 to 100 ms at 125 C, CLK stopped high and low, then
+# 1 s stopped high; outside CI, needs build/gds/mosh_sampler.gds from make layout (doc/restart.md)
+restart:
+	signoff sim long/long.toml restart --corner ss_hot,ff_hot --at tstop=1m,3m,10m,30m,100m \
+		--at clk_idle_high=1,0 -j 2 --out build/signoff/long-restart
+	signoff sim long/long.toml restart --corner ss_hot,ff_hot --at tstop=1 --at clk_idle_high=1 \
+		-j 2 --out build/signoff/long-restart-1s
 
 # Python tests, the core drawn, both configurations whole, then the open items;
 # fails on a test, or if either configuration says SIGNOFF FAIL or ERROR

@@ -56,7 +56,7 @@ symmetric, and the held error at zero input is zero.
 At tt the loop bench prints beta = 0.93442 and a gain term of 0.01736 % on the schematic
 sampler (`signoff sim signoff/mosh.toml loop --corner tt --schematic`, 2026-12-24, commit
 0f03050; the schematic sampler carries no wire loads since the core is drawn), and beta =
-0.911125 with 0.01783 % on the extracted core (the run above). The drawn core adds 52.9 fF
+0.911122 with 0.01784 % on the extracted core (the run above). The drawn core adds 52.9 fF
 at each SUMx (40.0 fF of it to the other SUMx, from the met5 straps over the other side's
 top plates) and 76.6 fF at each BPx (`python3 layout/core_caps.py`, doc/layout.md). The
 BPx capacitance is sampled like Cs and gives no gain term; the SUMx capacitance lowers beta
