@@ -55,7 +55,7 @@ def parameters(corner):
 
     return terms.Parameters(
         ota_vout=ota["vout"][order], ota_vin=ota["vin_ota"][order],
-        beta=figures["beta"], c_s=float(np.mean(c_s)), c_track=float(np.mean(c_in)),
+        beta=figures["beta"], c_s=float(np.mean(c_s)), c_track=c_in,
         c_same=c_same, c_cross=c_cross,
         ron_level=level, ron=ron,
         offset=1e-6 * float(np.mean(held_zero)),
@@ -72,7 +72,7 @@ def show_parameters(params, figures):
         ("a0_db", f"{20 * np.log10(terms.dc_gain(params)):.2f}"),
         ("cs_pf", f"{1e12 * params.c_s:.4f}"),
         ("cp_pf", f"{1e12 * params.c_s * (1 / params.beta - 1):.4f}"),
-        ("cbp_ff", f"{1e15 * (params.c_track - params.c_s):.2f}"),
+        ("cbp_ff", f"{1e15 * (np.mean(params.c_track) - params.c_s):.2f}"),
         ("c_same_ff", f"{1e15 * params.c_same:.4f}"),
         ("c_cross_ff", f"{1e15 * params.c_cross:.4f}"),
         ("coupling_gain_pct", f"{100 * (terms.coupling_gain(params) - 1):.5f}"),

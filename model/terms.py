@@ -22,7 +22,7 @@ class Parameters:
     ota_vin: np.ndarray     # ... and the input difference that holds it, V(INP) - V(INN)
     beta: float             # hold: |T| / |A| at 10 Hz, Cs against all the capacitance at SUMx
     c_s: float              # track: Cs from the current through S3
-    c_track: float          # track: Cs + Cbp, all that the source charges
+    c_track: np.ndarray     # track: Cs + Cbp at each level of ron_level, all that the source charges
     c_same: float           # extracted netlist: SUMP-OUTP (and SUMN-OUTN)
     c_cross: float          # extracted netlist: SUMP-OUTN (and SUMN-OUTP)
     ron_level: np.ndarray   # track: input level a side ...
@@ -98,14 +98,25 @@ def ron_at(level, params):
     return np.interp(level, params.ron_level, params.ron)
 
 
+def track_capacitance_at(level, params):
+    """Cs + Cbp(v) at an input level a side, from the track sweep (track.sp).
+
+    The switches' junctions at the bottom plate and the input vary with the level by about
+    2 % of the whole, so the capacitance is taken at each level like Ron.
+    """
+    if np.any(level < params.ron_level[0]) or np.any(level > params.ron_level[-1]):
+        raise ValueError("input level outside the S1 sweep")
+    return np.interp(level, params.ron_level, params.c_track)
+
+
 def tracking_error(level, slope, params):
-    """Lag of one side's sampled voltage behind its input: -(R_source + Ron(v)) (Cs + Cbp) dv/dt.
+    """Lag of one side's sampled voltage behind its input: -(R_source + Ron(v)) (Cs + Cbp(v)) dv/dt.
 
     S3 holds the top plate at VCMI in track, so the bottom plate's node (Cs + Cbp, the
     track run's c_track) charges through the 1 kOhm source and S1. The lag is constant but
-    for Ron(v), so the part that follows Ron(v) is the tracking distortion.
+    for Ron(v) and Cbp(v), so the part that follows them is the tracking distortion.
     """
-    return -(R_SOURCE + ron_at(level, params)) * params.c_track * slope
+    return -(R_SOURCE + ron_at(level, params)) * track_capacitance_at(level, params) * slope
 
 
 def sampled_input(x, dxdt, params):

@@ -41,7 +41,7 @@ def parameters(**changes):
     """Linear OTA, quadratic Ron, no coupling or offset, settled hold, flat noise."""
     base = terms.Parameters(
         ota_vout=OTA_VOUT, ota_vin=OTA_VOUT / A0, beta=BETA,
-        c_s=CS, c_track=C_TRACK, c_same=0.0, c_cross=0.0,
+        c_s=CS, c_track=np.full(RON_LEVEL.size, C_TRACK), c_same=0.0, c_cross=0.0,
         ron_level=RON_LEVEL, ron=ron_curve(RON_LEVEL),
         offset=0.0, f_cross=5e6, pm_deg=70.0,
         noise_freq=NOISE_FREQ, noise_density=np.full(NOISE_FREQ.size, 20e-9),
@@ -91,6 +91,16 @@ def test_sampled_input_cancels_a_sloped_ron(slope):
     x = np.arange(-12, 13) * 0.05
     sampled = terms.sampled_input(x, np.full(x.size, 3e5), parameters(ron=ron))
     assert list(sampled) == pytest.approx(list(x - C_TRACK * 3e5 * (1000 + R0)), rel=1e-9, abs=0)
+
+
+def test_sampled_input_with_a_level_dependent_capacitance():
+    """Constant Ron, C(v) = C0 + C2 (v - VCM)^2: the cubic term is C2 x^2 / 4 of the lag."""
+    c2 = 1e-13
+    x = np.arange(-12, 13) * 0.05
+    dxdt = np.full(x.size, 3e5)
+    params = parameters(ron=np.full(RON_LEVEL.size, R0), c_track=C_TRACK + c2 * (RON_LEVEL - terms.VCM) ** 2)
+    expected = x - dxdt * (1000 + R0) * (C_TRACK + c2 * x ** 2 / 4)
+    assert list(terms.sampled_input(x, dxdt, params)) == pytest.approx(list(expected), rel=1e-6, abs=1e-15)
 
 
 def test_still_input_is_sampled_as_is():
