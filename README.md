@@ -153,7 +153,7 @@ estimates from .noise.
 | sampled noise, kT/C, 2kT/(beta Cs) | 65 uV at 125 C | 53.9 uV (58.5 uV at ss_hot) | model |
 | sampled noise, OTA in hold | <= 80 uV | 87.7 uV (95.8 uV at ss_hot) | model |
 | sampled noise, total | <= 103 uV (stretch limit 120) | 102.9 uV (112.3 uV at ss_hot) | model |
-| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 97.1 dB at tt, 71.1 dB at ss_cold | model |
+| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 94.1 dB at tt, 70.8 dB at ss_cold (model bench on 9816f1b) | model |
 
 The drawn core (doc/layout.md; `make layout`, extraction by `signoff extract
 signoff/core.toml mosh_sampler` and `python3 layout/core_caps.py`):
@@ -175,8 +175,8 @@ over -0.6, 0 and +0.6 V as:
 
 | S3 driven by | order at the sampling edge | held error |
 |---|---|---|
-| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | 0.1059 mV |
-| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | 0.0103 mV |
+| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | 0.106 mV |
+| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | 0.0105 mV |
 | PH2B (planted fault `summing_switch_last`) | both halves of S1, then S3: top-plate sampling | 14.10 mV |
 
 With S3 on PH1 the bottom plate is still released last, by S1's PMOS half, so the held error
@@ -200,8 +200,10 @@ slope: tracking through the 1 kOhm source and S1's Ron(v), the hold loop's gain 
 the SUMx-to-OUTx coupling, the offset at zero input, settling, and the sampled noise. Its
 `model` bench runs the block simulations it needs at each corner (model/decks/) and prints
 the SNDR of the 95.117 kHz test tone over 1024 coherent samples. At the worst corner,
-ss_cold, the model gives 69.19 dB, of which distortion alone 71.08 dB, against the
-specification's 60 dB (whole run on d1fb911). The `agree` bench puts the model beside the
+ss_cold, the model gives 69.00 dB, of which distortion alone 70.79 dB, against the
+specification's 60 dB (model bench at every corner on 9816f1b). The same tone through the
+whole circuit on transistors (`make sine`, doc/sine.md) gives 71.03 dB there without noise,
+within 0.5 dB of the model's distortion at tt, ss_cold and ss_hot. The `agree` bench puts the model beside the
 dc bench's transistors at tt: 4.82 uV apart at most over the 17 levels (limit 100 uV).
 The planted slip s1p_one_finger (S1's PMOS with one finger of twelve, drawn and in the
 schematic) takes the model's SNDR to 55.8 dB at ss_cold and is caught.

@@ -33,7 +33,10 @@ tt. Every figure comes from one run, `signoff run signoff/mosh.toml` on commit d
 sampling network from the extraction of its drawn layout (Magic, capacitance only) and the
 OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated
 wire loads. Model figures come from the error model (Error and noise model), whose
-parameters the model bench takes from block simulations at the same corner.
+parameters the model bench takes from block simulations at the same corner. Run M is the
+model bench alone at the four corners after its tracking term was mended, `signoff sim
+signoff/mosh.toml model --corner tt,ss_cold,ss_hot,ff_cold` on commit 9816f1b; its noise
+figures are those of the whole run.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -44,8 +47,8 @@ parameters the model bench takes from block simulations at the same corner.
 | Input-referred offset, sigma | before trim, 30 fixed-seed mismatch samples at tt; the specification's limit 4 mV | | 2.38 | | mV | transistors, offset bench |
 | Settling error | end of a 2.5 us hold after a -0.6 to +0.6 V step; the specification's limit 0.6 mV | 0 | 0 | 0.0001 | mV | transistors, step bench |
 | Droop | over a 2.5 us hold at 125 C, +0.6 V held; the specification's stretch limit 0.3 mV | 0.025 | 0.025 | 0.075 | uV | transistors, droop bench |
-| SNDR | 0.6 V peak differential, 95.117 kHz, 1 kOhm source, 1024 coherent samples, noise included; the specification's limit 60 dB at the worst corner | 69.19 | 72.42 | 73.12 | dB | model, model bench |
-| SNDR without noise | the same tone, distortion and settling only | 71.08 | 97.14 | 118.3 | dB | model, model bench |
+| SNDR | 0.6 V peak differential, 95.117 kHz, 1 kOhm source, 1024 coherent samples, noise included; the specification's limit 60 dB at the worst corner | 69.00 | 72.39 | 73.10 | dB | model, model bench, run M |
+| SNDR without noise | the same tone, distortion and settling only | 70.79 | 94.09 | 103.39 | dB | model, model bench, run M |
 | Sampled noise, rms differential, input-referred (estimate from .noise) | kT/C and the OTA's noise in hold; the specification's stretch limit 120 uV | 85.82 | 102.91 | 112.28 | uV | model, model bench |
 | Model against transistors | largest \|difference of held error\| over the 17 DC levels, tt; the specification's limit 100 uV | | 4.82 | | uV | model and transistors, agree bench |
 | Supply current | whole periods at 200 kS/s, bias current, clock generator and the current from VCM included, tt; the specification's limit 25 uA | | 16.71 | | uA | transistors, supply bench |
@@ -132,20 +135,34 @@ for a switch opened by that same edge.
 
 ## Restart after a clock stop
 
-While the clock is stopped, the common-mode feedback capacitors are not refreshed and leak,
-most at 125 C, so the first holds after the clock starts again can be off by more than the
-steady error. A converter discards a number of samples after a restart. That number will be
-given here from the restart runs at 125 C: the whole circuit on transistors, the clock
-stopped for a set time with CLK held high (track) or low (the last sample held), then the
-first 40 holds after the restart, each hold counted valid within half an LSB (0.59 mV) of the
-steady held error.
+While the clock is stopped, nothing refreshes the charge on the common-mode feedback's
+capacitors, and at 125 C it leaks. With CLK held high the common-mode loop keeps CMC where
+the OTA needs it, so the output common mode rises instead, by about 37 mV/ms at ss and
+52 mV/ms at ff. After a long stop the outputs sit near the upper rail and the first holds
+come out clipped, until the switched-capacitor CMFB, which halves the common-mode error every
+period, has walked the common mode back. A converter must discard the first samples after a
+restart:
 
-| Corner | CLK while stopped | Stop | First hold, from steady | Worst hold, from steady | Samples to discard | Run |
-|---|---|---|---|---|---|---|
-| ss, 1.62 V, 125 C | high | TBD | TBD mV | TBD LSB | TBD | TBD |
-| ss, 1.62 V, 125 C | low | TBD | TBD mV | TBD LSB | TBD | TBD |
-| ff, 1.98 V, 125 C | high | TBD | TBD mV | TBD LSB | TBD | TBD |
-| ff, 1.98 V, 125 C | low | TBD | TBD mV | TBD LSB | TBD | TBD |
+| Stop | ss, 1.62 V, 125 C, CLK high | ss, CLK low | ff, 1.98 V, 125 C, CLK high | ff, CLK low |
+|---|---|---|---|---|
+| up to 3 ms | 0 | 0 | 0 | 0 |
+| 10 ms | 1 | 0 | 1 | 0 |
+| 30 ms | 3 | 1 | 2 | 1 |
+| 100 ms | 4 | 3 | 3 | 2 |
+| 1 s | 4 | not run | 3 | not run |
+
+A sample counts as valid when its held error lies within half an LSB (0.586 mV) of the
+steady held error. After 1 s the first holds are those after 100 ms to within 2 uV, so
+4 discarded samples cover any longer stop at these corners. The steady error after the
+restart is the one before the stop to within 0.3 uV. These are transistor runs of the whole
+circuit (sampler extracted) at +0.6 V differential, `make restart` on an export of commit
+670f2b0, the circuit of d1fb911 (Restart after a clock stop, with the held error of every
+hold). The cold and typical corners were not run; leakage there is orders of magnitude lower.
+
+![held error after a restart](plots/restart.png)
+
+Held error of the first holds after each stop, against the steady error. Transistors,
+sampler from its extraction; generated by long/plots.py from the `make restart` runs above.
 
 ## Noise
 
@@ -166,6 +183,21 @@ integral starts a decade lower.
 | Total, input-referred (estimate from .noise) | 85.82 | 102.91 | 112.28 | uV rms |
 | Move of the total when the integral starts a decade lower | 0.37 | 0.40 | 0.43 | uV |
 
+## The model against the transistors
+
+The test tone was also run through the whole circuit on transistors, 1024 coherent samples
+after 12 warm-up periods, by `make sine` (doc/sine.md). A transient has no device noise, so
+its SNDR is set beside the model's SNDR without noise at the same corners.
+
+| Corner | Transistors, SNDR without noise | HD3 | Model, SNDR without noise | HD3 | Difference |
+|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 94.33 dB | -94.48 dBc | 94.09 dB | -94.20 dBc | 0.24 dB |
+| ss_cold (1.62 V, -40 C), the worst | 71.03 dB | -71.25 dBc | 70.79 dB | -71.01 dBc | 0.24 dB |
+| ss_hot (1.62 V, 125 C) | 86.84 dB | -87.00 dBc | 86.33 dB | -86.46 dBc | 0.51 dB |
+
+The model's figures are from run M. Third-order distortion from the input switch's
+resistance and the bottom plate's junctions sets both at every corner.
+
 ## Plots
 
 ![held error against input](plots/held_error.png)
@@ -179,22 +211,21 @@ crossings run on the same commit (Held error against input).
 
 S1's on-resistance against input level a side at every corner, with the 0.6-1.2 V input
 range shaded. The sampler is the extraction of its drawn layout; the sweep is the model
-bench's track deck. Generated by scripts/datasheet_plots.py from the whole run on d1fb911.
+bench's track deck. Generated by scripts/datasheet_plots.py from run M.
 
 ![hold loop gain](plots/hold_loop.png)
 
 Loop gain of the hold configuration at every corner, magnitude and phase, with the
 crossover marked and the phase margin in the legend. Extracted sampler, OTA, CMFB and bias
 from the schematic with estimated wire loads, SAR load included; the model bench's hold deck.
-Generated by scripts/datasheet_plots.py from the whole run on d1fb911.
+Generated by scripts/datasheet_plots.py from run M.
 
 ![model spectrum](plots/model_spectrum.png)
 
 Spectrum of the model's held record of the test tone at the worst corner, ss_cold, where
 S1's on-resistance varies most: 1024 coherent samples (487 cycles), no window, with the
 noise as an estimate from .noise and without it. Model, with parameters from the block
-simulations at that corner. Generated by scripts/datasheet_plots.py from the whole run on
-d1fb911.
+simulations at that corner. Generated by scripts/datasheet_plots.py from run M.
 
 ![sampler layout](plots/mosh_sampler_layout.png)
 

@@ -139,3 +139,40 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
   settling needs, and a trial run of the model bench at ss_hot on a copy of 4beb4da with the
   two capacitors read 112.28 uV (OTA 95.84 uV). A lower sink gm would need a larger overdrive,
   which the output swing at the low supply cannot spare.
+
+## Output common mode at the rail after a long clock stop at 125 C
+- Block: mosh_cmfb. Seen: restart bench (long/restart.sp, `make restart`, doc/restart.md) on
+  670f2b0: with CLK stopped high the output common mode rose 37 mV/ms at ss_hot and 52 mV/ms
+  at ff_hot, reached the upper rail after about 20 ms, and after 100 ms the first holds
+  after the restart read 0.52-0.56 V below the input; 4 holds at ss_hot and 3 at ff_hot lay
+  0.5 LSB or more from the steady error. The design review (DR-13) had estimated a drift of
+  2 mV/ms at CMC.
+- Cause: nothing refreshes the CMFB's capacitors while the clock is stopped. The
+  common-mode loop keeps CMC where the OTA needs it, so the charge that leaks off them moves
+  the output common mode instead (about 30 pA into 0.8 pF); only once the outputs are at the
+  rail does CMC itself fall. On restart the CMFB halves the error each period.
+- Fix: none in the circuit. The number of samples to discard after a stop is stated from
+  the recorded runs (doc/restart.md): none after up to 3 ms, 4 after 100 ms or 1 s.
+
+## Sine bench's warm-up check tripped by the tone
+- Block: long/sine.sp. Seen: the first version ran the tone from t = 0 and printed no
+  samples after an hour: the output common mode moved 1.06 mV at tt and 3.26 mV at ss_hot
+  between the last two warm-up periods, against the 1 mV check (4beb4da).
+- Cause: once settled, the common mode in track moves with the signal, by a few mV from one
+  period to the next (a scratch run at ss_hot on 670f2b0 read 2.4 to 6.3 mV above VCM
+  over periods 10 to 27), and the check cannot tell that from a loop still settling.
+- Fix: the warm-up of benches/dc.sp (-0.6, 0, +0.6 V), the tone from 60 us. A 16-sample
+  check then read 0.42 mV at ss_hot and 0.11 mV at tt.
+
+## The model's tracking distortion 2.8 dB low at tt
+- Block: model/terms.py. Seen: the transistor sine (doc/sine.md) read 94.33 dB without
+  noise at tt and HD3 -94.48 dBc, where the model bench gave 97.14 dB and -97.34 dBc (whole
+  run on d1fb911); at ss_cold and ss_hot the two were within 0.3 dB.
+- Cause: the tracking term used one value of Cs + Cbp, the mean over the track sweep. The
+  switches' junctions at the bottom plate and the input make it vary from 3.310 to 3.378 pF
+  over 0.55-1.25 V at tt, and its even part raises that of the lag (1 kOhm + Ron) C by 38 %
+  at +-0.3 V a side, where Ron varies by only 69 Ohm.
+- Fix: the capacitance at each level from the same track run (terms.track_capacitance_at).
+  The model bench on 9816f1b then read 94.09 dB at tt, 70.79 dB at ss_cold and 86.33 dB at
+  ss_hot without noise, within 0.5 dB of the transistors at all three.
+

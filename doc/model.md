@@ -13,7 +13,7 @@ VCM - x/2. The model follows the charge through the two phases.
 
 | term | equation | parameter from |
 |---|---|---|
-| tracking | each side lags by (1 kOhm + Ron(v)) (Cs + Cbp) dv/dt | track.sp: S1's Ron at 29 levels from 0.55 to 1.25 V a side, and the capacitance the source charges, both from a 10 kHz AC run of the sampler in track |
+| tracking | each side lags by (1 kOhm + Ron(v)) (Cs + Cbp(v)) dv/dt | track.sp: S1's Ron and the capacitance the source charges at 29 levels from 0.55 to 1.25 V a side, both from a 10 kHz AC run of the sampler in track |
 | coupling | gain Cs / (Cs + C_same - C_cross) | the simulated netlist: SUMx-to-OUTx capacitors of the extracted sampler; Cs from track.sp |
 | gain | -y / (A0 beta) | ota_dc.sp: the OTA's input difference against its output in hold, by a unity-gain servo fixture; beta from hold.sp |
 | residual | -(G(y) - y/A0) / beta | the same curve G(y) = y / A(y), less its tangent at zero |
@@ -52,3 +52,15 @@ noise added as seeded Gaussian samples of the estimated rms. It also prints the
 distortion-only SNDR, the harmonics and every parameter. `agree` (typical) runs the dc bench's
 17-level transistor deck and the model in one go, splits both with model/fit.py, and prints
 the largest difference of held error.
+
+## Against the transistors
+
+The agree bench compares static held errors. The dynamic figure is checked outside CI by
+`make sine` (doc/sine.md), which runs the test tone through the whole circuit on transistors
+for 1024 samples. Its transient has no device noise, so its SNDR is set against the model's
+SNDR without noise. The first comparison differed by 2.8 dB at tt: the model took Cs + Cbp
+as one number, while the switches' junctions make it vary by 2 % over the input range, which
+at tt, where Ron hardly varies, sets a third of the third harmonic. The model now takes the
+capacitance at each level from the same track run, and the two agree within 0.5 dB at tt,
+ss_cold and ss_hot (datasheet, The model against the transistors).
+

@@ -1,0 +1,130 @@
+# Coherent sine through the whole circuit
+
+The specification's SNDR row is judged on the error model (doc/model.md), since 1024 held
+samples are too long a transient for CI. This note records the transistor transient of the
+same test tone through the whole circuit, run once outside CI at three corners. ngspice's
+transient has no device noise, so the SNDR here is distortion and settling only
+("noise-free"); it checks the model's distortion-only SNDR, not the row.
+
+## How the run was made
+
+`make sine` runs the bench `sine` of long/long.toml (a configuration outside signoff/, not
+in CI), the three corners side by side, each in its own run folder:
+
+```
+signoff sim long/long.toml sine --corner tt,ss_cold,ss_hot -j 3 --out build/signoff/long-sine
+```
+
+Run on 2026-12-24 from 08:53 to 09:36 UTC, in an export of commit 670f2b0 (`git archive`;
+the circuit of d1fb911, with the OTA's 1 pF output load a side) with the files not yet
+committed copied in: long/long.toml, long/sine.sp, long/sine_post.py and the Makefile's
+targets; the run folders are build/signoff/long-sine of that export. The circuit, the
+benches and model/spectrum.py are unchanged from 670f2b0 to 9816f1b. build/gds/mosh_sampler.gds was made there by `make layout`; its geometry is
+identical to the working checkout's (KLayout LayoutDiff). model/spectrum.py is as committed
+in 4beb4da.
+
+- Simulator: ngspice-45 through signoff, options reltol=1e-5 as in every configuration,
+  one thread, seed 1, nominal devices (no mismatch); `tran 5n` as in benches/dc.sp, so no
+  step is longer than 5 ns.
+- Netlist: the sampling network from the extraction of the drawn core (Magic, capacitance
+  only); the OTA, CMFB, bias and clock generator from the schematic with junction areas and
+  estimated wire loads; the kit's sky130_fd_sc_hd__inv_2 drives CLK.
+- Corners, as in signoff/mosh.limits.toml: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+  resistors and capacitors high), ss_hot (ss, 1.62 V, 125 C, high).
+
+The deck long/sine.sp has the sources, loads and checks of benches/dc.sp: 1 kOhm a side
+from ideal sources around VCM = 0.9 V, the SAR array (2 pF a side) on the outputs, the
+clock through the kit inverter, outputs set to VCM at the start, and 12 warm-up periods of
+-0.6, 0 and +0.6 V. No samples are written unless the output common mode moved less than
+1 mV over the last warm-up period. From 60 us the input is a 0.6 V-peak differential sine
+at 487/1024 x 200 kHz = 95117.1875 Hz. The held output of each of the next 1024 holds is
+read 20 ns before its end (65 us + k x 5 us - 20 ns), interpolated between time points at
+full precision, and written with the input at the sampling edge to sine_held.txt in the run
+folder. The post script long/sine_post.py reads it with model/spectrum.py, which checks that
+there are exactly 1024 finite samples, and prints the SNDR, the harmonics 2 to 9 folded into
+the first Nyquist zone, the largest other bin and the gain (held tone against the input's
+tone at the sampling edges).
+
+## Results
+
+Figures as long/sine_post.py printed them (run.log and post.log of each corner's folder);
+SNDR and THD against the tone, harmonics in dBc at their folded bins (HD3 at 85.4 kHz, HD5
+at 75.6 kHz, HD7 at 65.8 kHz, HD9 at 56.1 kHz; the even ones are below -136 dBc):
+
+| Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| SNDR, noise-free (sine_sndr_db) | 94.33 dB | 71.03 dB | 86.84 dB |
+| THD, harmonics 2 to 9 | -94.37 dB | -71.03 dB | -86.85 dB |
+| HD2 | -146.28 dBc | -154.57 dBc | -145.97 dBc |
+| HD3 | -94.48 dBc | -71.25 dBc | -87.00 dBc |
+| HD5 | -110.78 dBc | -84.23 dBc | -101.80 dBc |
+| HD7 | -123.31 dBc | -99.78 dBc | -114.10 dBc |
+| HD9 | -127.87 dBc | -121.42 dBc | -132.12 dBc |
+| largest bin besides the tone | HD3 | HD3 | HD3 |
+| noise and distortion, rms | 8.14 uV | 119.09 uV | 19.29 uV |
+| held tone, peak | 599.85 mV | 599.80 mV | 599.75 mV |
+| gain, held tone / input tone | 0.99975 | 0.99967 | 0.99958 |
+| output common mode in track against VCM, end of warm-up | 5.23 mV | 0.95 mV | 4.52 mV |
+| common-mode drift over the last warm-up period (check, below 1 mV) | 0.11 mV | 0.20 mV | 0.42 mV |
+| held samples written, all finite | 1024 | 1024 | 1024 |
+| CPU time of the transient (`rusage time`) | 2241 s | 2335 s | 2123 s |
+| time points | 1634329 | 1672440 | 1594442 |
+
+The worst corner is ss_cold, 71.0 dB, 11 dB above the specification's 60 dB before any
+noise. SNDR and THD agree within 0.05 dB at every corner: what is not the tone is nearly all
+odd harmonics, and the rest of the spectrum lies near -145 dBc, so settling and the reading
+add nothing measurable.
+
+![spectrum of the held samples](plots/sine_spectrum.png)
+
+The plot (long/plots.py) is from the same run.
+
+The error model's distortion-only SNDR on the same circuit, first from the whole run on
+d1fb911 and then after the model was mended (model bench at every corner on 9816f1b, run M
+of the datasheet), against this run:
+
+| Corner | transistors, this run | model on d1fb911 | model on 9816f1b | transistors HD3 | model HD3 on 9816f1b |
+|---|---|---|---|---|---|
+| tt | 94.33 dB | 97.14 dB | 94.09 dB | -94.48 dBc | -94.20 dBc |
+| ss_cold | 71.03 dB | 71.08 dB | 70.79 dB | -71.25 dBc | -71.01 dBc |
+| ss_hot | 86.84 dB | 87.13 dB | 86.33 dB | -87.00 dBc | -86.46 dBc |
+
+At tt the first model gave 2.8 dB less distortion than the transistors, more than the 2 dB
+the model may differ by. Its tracking term took Cs + Cbp as one number, the mean over the
+track sweep, while the switches' junctions make it vary from 3.310 to 3.378 pF over the
+input range at tt; where Ron hardly varies, as at tt, that variation sets about a third of
+the third harmonic. The model now takes the capacitance at each level from the same track
+run (Design failures, "The model's tracking distortion 2.8 dB low at tt"), and agrees with
+the transistors within 0.51 dB at all three corners. ss_cold is where S1's on-resistance
+varies most over the input range (587 Ohm peak to edge), the term behind the tracking
+distortion (DR-6). The model's SNDR with its noise estimate added (69.00 dB at ss_cold in
+run M) is the figure the sndr row judges.
+
+## Checks before the run
+
+The deck was first run short: 16 samples with 7 cycles (`--at samples=16 --at cycles=7`,
+the same deck and post script), at tt and ss_hot, on the same export. The post script read
+16 finite samples; the warm-up check read 0.11 mV at tt and 0.42 mV at ss_hot. The
+interpolation that reads the held samples was timed on a 2.6-million-point record of an
+ideal sine: 95 ms a read, about 3 minutes for 2048 reads, and within 0.09 uV of the exact
+values.
+
+## Failures
+
+- The first version of the deck ran the tone from t = 0, through the warm-up. In its first
+  full run (`make sine` in the working checkout, commit 4beb4da, 08:04 to 08:49) the
+  warm-up check stopped tt (1.06 mV, 2451 s of CPU) and ss_hot (3.26 mV) from writing any
+  samples, and ss_cold was stopped by hand. Once settled, the common mode in track moves
+  with the signal by a few mV from one period to the next, which the check cannot tell from
+  a loop still settling. The deck now warms up as benches/dc.sp does and starts the tone at
+  60 us (doc/failures.md).
+- The post script first took the tone of the input samples through model/spectrum.py's
+  analyse, which refuses an exact tone ("nothing but the tone"); it now reads only the
+  input's tone bin, for the gain.
+- `rusage totaltime` prints nothing in ngspice-45; the deck uses `rusage time`.
+
+## What was not run
+
+No device noise (the transient has none; the noise is the model's, an estimate from
+.noise), no mismatch, no clock jitter, no SAR kickback, only one tone and one amplitude,
+and not the corner ff_cold of the specification.
