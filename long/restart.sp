@@ -105,7 +105,8 @@ while k <= holds
   let k = k + 1
 end
 
-* index, error, common mode at full precision for long/restart_post.py; none while the common mode still drifts
+* index, error, common mode at full precision for long/restart_post.py; none while the
+* common mode still drifts
 if cm_drift_mv < 1
   set tranplot = $curplot
   setplot new

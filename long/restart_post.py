@@ -3,9 +3,10 @@
 
 Reads $SIGNOFF_DIR/restart_holds.txt, which long/restart.sp writes: a line a hold, with its
 index, held error (output minus input, differential, volts) and output common mode (volts),
-for the last hold before the stop (index 0) and the holds after the restart (1, 2, ...). The steady error is the mean of the last ten holds;
-a hold is valid when it lies within half an LSB of it. samples_to_valid is the number of
-holds a converter must discard: the last hold outside that band (0 when none is).
+for the last hold before the stop (index 0) and the holds after the restart (1, 2, ...).
+The steady error is the mean of the last ten holds; a hold is valid when it lies within half
+an LSB of it. samples_to_valid is the number of holds a converter must discard: the last
+hold outside that band (0 when none is).
 """
 
 import os

@@ -61,7 +61,7 @@ estimated wire loads. It is copied in by `make results RUN="..."`
 in doc/accuracy.md.
 
 <!-- results: begin -->
-Whole run: `signoff run signoff/mosh.toml` on commit d1fb911, 2026-12-24: SIGNOFF OPEN mosh (open: the fault summing_switch_late is not caught, a listed miss). Every corner, reltol 1e-5. Every transistor row simulates the sampling network from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise.
+Whole run: `bash .ci/run` (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) with an empty HOME on a clean clone of commit a5a9709, 2026-12-24, 10 minutes, exit 0: SIGNOFF PASS core, SIGNOFF OPEN mosh (open: the fault summing_switch_late is not caught, a listed miss). Every corner, reltol 1e-5. Every transistor row simulates the sampling network from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise. Every figure but sndr equals that of the whole run on d1fb911, and sndr equals the model bench's run on 9816f1b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Whole run: `signoff run signoff/mosh.toml` on commit d1fb911, 2026-12-24: SIGNOF
 | phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 86.46 | deg | ss_cold | 86.46 | 86.839 | met on the schematic |
 | phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 88.316 | deg | ss_cold | 88.316 | 89.407 | met on the schematic |
 | average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.706 | uA | tt | 16.706 | 16.706 | met on the schematic |
-| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 69.19 | dB | ss_cold | 69.19 | 73.12 | met on the schematic |
+| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 69 | dB | ss_cold | 69 | 73.1 | met on the schematic |
 | largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 | 4.82 | uV | tt | 4.82 | 4.82 | met on the schematic |
 | drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 7.5e-05 | mV | ff_cold temp=125 | 2.5e-05 | 7.5e-05 | met on the schematic (stretch) |
 | total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 | 112.28 | uV | ss_hot | 85.82 | 112.28 | met on the schematic (stretch) |
@@ -206,7 +206,8 @@ whole circuit on transistors (`make sine`, doc/sine.md) gives 71.03 dB there wit
 within 0.5 dB of the model's distortion at tt, ss_cold and ss_hot. The `agree` bench puts the model beside the
 dc bench's transistors at tt: 4.82 uV apart at most over the 17 levels (limit 100 uV).
 The planted slip s1p_one_finger (S1's PMOS with one finger of twelve, drawn and in the
-schematic) takes the model's SNDR to 55.8 dB at ss_cold and is caught.
+schematic) takes the model's SNDR to 55.74 dB at ss_cold and is caught (the faults group
+of the run in Results).
 
 doc/datasheet.md gives the key parameters over the corners, the interface, the phases, the
 rule for the SAR, the restart after a clock stop and the plots.

@@ -36,7 +36,8 @@ wire loads. Model figures come from the error model (Error and noise model), who
 parameters the model bench takes from block simulations at the same corner. Run M is the
 model bench alone at the four corners after its tracking term was mended, `signoff sim
 signoff/mosh.toml model --corner tt,ss_cold,ss_hot,ff_cold` on commit 9816f1b; its noise
-figures are those of the whole run.
+figures are those of the whole run. The clean-clone run of `bash .ci/run` on commit a5a9709
+gave every figure of this table again (the README's Results).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -22,9 +22,10 @@ Run on 2026-12-24, the first command from 08:53 to 09:15 UTC and the second from
 with the OTA's 1 pF output load a side) with the files not yet committed copied in:
 long/long.toml, long/restart.sp, long/restart_post.py and the Makefile's targets; the run
 folders are build/signoff/long-restart and long-restart-1s of that export. The circuit and
-benches are unchanged from 670f2b0 to 9816f1b. build/gds/mosh_sampler.gds was made there by `make layout`; its geometry is identical to the
-working checkout's (KLayout LayoutDiff). The export kept the run away from files that other
-work edits in the checkout; see Failures below.
+benches are unchanged from 670f2b0 to 9816f1b. build/gds/mosh_sampler.gds was made there
+by `make layout`; its geometry is identical to the working checkout's (KLayout LayoutDiff).
+The export kept the run away from files that other work edits in the checkout; see Failures
+below.
 
 - Simulator: ngspice-45 through signoff, options reltol=1e-5 as in every configuration, one
   thread, seed 1, nominal devices (no mismatch).
@@ -135,9 +136,10 @@ CMC itself falls: to 0.38 V at ss_hot after 30 ms and to 0.04 V after 100 ms, fr
 After the restart the switched-capacitor CMFB halves the common-mode error every period
 (Cr = Cc), and the output common mode walks back: 1.58, 1.53, 1.29, 1.13, 1.02, 0.96 V at
 the ends of the first six holds after 100 ms at ss_hot. A held sample is wrong while the
-common mode is more than about 0.2 V above VCM: the output that carries VCM + 0.3 V then
-runs into the top of its swing, and the first holds after a long stop come out clipped,
-0.45-0.56 V below the input.
+common mode stands more than about 0.18 V above VCM at ss_hot (1.62 V) or 0.45 V at ff_hot
+(1.98 V), where the output that carries VCM + 0.3 V comes within 0.24 and 0.33 V of the
+supply and runs into the top of its swing: the first holds after a long stop come out
+clipped, 0.45-0.56 V below the input.
 
 ## What was not run
 
@@ -154,8 +156,9 @@ run.
   output load, committed later as d1fb911). It was stopped after a minute. A complete set of
   the first command was then run in an export of commit 4beb4da (the circuit before that
   load), 08:17 to 08:38; it gave the same samples_to_valid in all 20 runs, steady errors
-  within 0.6 uV of those above, and the clipped first holds within 0.4 mV. Its 1 s runs were stopped when the circuit changed. The
-  figures here are from the export of 670f2b0 only.
+  within 0.6 uV of those above, and the clipped first holds within 0.4 mV. Its 1 s runs
+  were stopped when the circuit changed. The figures here are from the export of 670f2b0
+  only.
 - The deck first wrote its held errors without an index column (wrdata makes the first
   vector of a new plot its scale), and the post script refused the file ("holds not numbered
   0, 1, 2, ..."). The deck now writes the hold index as the scale.

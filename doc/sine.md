@@ -19,9 +19,9 @@ Run on 2026-12-24 from 08:53 to 09:36 UTC, in an export of commit 670f2b0 (`git 
 the circuit of d1fb911, with the OTA's 1 pF output load a side) with the files not yet
 committed copied in: long/long.toml, long/sine.sp, long/sine_post.py and the Makefile's
 targets; the run folders are build/signoff/long-sine of that export. The circuit, the
-benches and model/spectrum.py are unchanged from 670f2b0 to 9816f1b. build/gds/mosh_sampler.gds was made there by `make layout`; its geometry is
-identical to the working checkout's (KLayout LayoutDiff). model/spectrum.py is as committed
-in 4beb4da.
+benches and model/spectrum.py are unchanged from 670f2b0 to 9816f1b.
+build/gds/mosh_sampler.gds was made there by `make layout`; its geometry is identical to
+the working checkout's (KLayout LayoutDiff).
 
 - Simulator: ngspice-45 through signoff, options reltol=1e-5 as in every configuration,
   one thread, seed 1, nominal devices (no mismatch); `tran 5n` as in benches/dc.sp, so no
