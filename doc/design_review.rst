@@ -106,7 +106,9 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - low
      - The datasheet states the dummy samples needed after a stop, from a recorded run.
      - datasheet; ``make restart`` (``doc/restart.md``)
-     - covered outside CI, by a recorded run
+     - covered outside CI, by a recorded run: 4 samples to discard after a stop of 100 ms
+       or more at ss_hot; the leak is faster than estimated (the output common mode rises
+       37 mV/ms with CLK high, while the loop holds CMC)
    * - SR-1
      - The held output is released as soon as CLK rises: S2 starts to open within a gate
        delay and S4 shorts the outputs a few ns later. A SAR that samples on the same CLK
