@@ -5,17 +5,17 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim accuracy test pytest layout layout-png crossings sine restart pending results clean
+.PHONY: sim accuracy test pytest layout layout-png crossings sine restart range pending results clean
 
 # one bench at one corner (default: the whole circuit at typical)
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the same with other simulator options, on a copy of the configuration outside signoff/
 # (doc/accuracy.md), e.g. make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=ss_cold
 OPTIONS ?= reltol=1e-6
 NAME ?= tighter
-accuracy:
+accuracy: layout
 	mkdir -p build/accuracy
 	sed 's/^options = .*/options = "$(OPTIONS)"/' $(CONFIG) > build/accuracy/$(NAME).toml
 	signoff sim build/accuracy/$(NAME).toml $(BENCH) --corner $(CORNER)
@@ -33,26 +33,38 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/mosh_sampler.gds doc/plots/mosh_sampler_layout.png
 
+# Magic's antenna check on every drawn cell, which signoff does not run; fails on any violation
+DRAWN ?= mosh_sampler
+.PHONY: antenna
+antenna: layout
+	python3 layout/antenna.py $(DRAWN)
+
 # each block's shortest bench at the crossings of the ranges, once, outside CI (doc/crossings.md)
 crossings: layout
 	signoff run crossings/crossings.toml --only spec
 
 # a coherent 95 kHz sine, 1024 held samples, at tt, ss_cold and ss_hot side by side: about an
-# hour; outside CI, needs build/gds/mosh_sampler.gds from make layout (doc/sine.md)
-sine:
+# hour; outside CI (doc/sine.md)
+sine: layout
 	signoff sim long/long.toml sine --corner tt,ss_cold,ss_hot -j 3 --out build/signoff/long-sine
 
 # the first holds after a clock stop of 1 to 100 ms at 125 C, CLK stopped high and low, then
-# 1 s stopped high; outside CI, needs build/gds/mosh_sampler.gds from make layout (doc/restart.md)
-restart:
+# 1 s stopped high; outside CI (doc/restart.md)
+restart: layout
 	signoff sim long/long.toml restart --corner ss_hot,ff_hot --at tstop=1m,3m,10m,30m,100m \
 		--at clk_idle_high=1,0 -j 2 --out build/signoff/long-restart
 	signoff sim long/long.toml restart --corner ss_hot,ff_hot --at tstop=1 --at clk_idle_high=1 \
 		-j 2 --out build/signoff/long-restart-1s
 
-# Python tests, the core drawn, both configurations whole, then the open items;
-# fails on a test, or if either configuration says SIGNOFF FAIL or ERROR
-test: pytest layout
+# widest input peak at 1.62 V from the model's SNDR, the summing-node floor and the OTA's swing,
+# at ss_cold and ss_hot; outside CI (doc/range.md). RANGE_FLAGS=--schematic while the core is redrawn
+RANGE_FLAGS ?=
+range: layout
+	python3 scripts/range.py $(RANGE_FLAGS)
+
+# Python tests, the core drawn and its antenna check, both configurations whole, then the
+# open items; fails on a test, an antenna violation, or SIGNOFF FAIL or ERROR
+test: pytest antenna
 	@status=0; \
 	signoff run signoff/core.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \

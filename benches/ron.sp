@@ -1,81 +1,131 @@
-MOSH switch on-resistance: S1 over 0.6-1.2 V a side, S2 and S4 at VCM (DR-6; rows s1_ron_mean, s1_ron_variation)
+MOSH input switch on-resistance in track, S2 and S4 at DC levels (DR-6, BR-4; rows s1_ron_mean, s1_ron_variation, s2_ron, s4_ron)
 
 * parameters
 .param vcm = 0.9
 .param vcmi = 0.45
+.param tclk = 2u
+.param gap = 4n
+.param level_first = 0.45
+.param level_step = 0.025
+.param levels = 37
+.param tone_hz = 10meg
+.param tone_v = 20m
+.csparam period = {tclk}
+.csparam count = {levels}
+.csparam ftone = {tone_hz}
+.csparam tstop = {(levels + 1)*tclk}
+.csparam supply = {vdd}
+.csparam common = {vcm}
+
+* staircase index: one warm-up period, then a step by one a quarter period into every hold,
+* each step a 10 ns ramp, since a B source sets no breakpoints
+.func stair(u) {max(0, floor(u) + min(1, (u - floor(u))*tclk/10n) - 2)}
 
 * sources
 Vdd VDD 0 {vdd}
 Vcm VCM 0 {vcm}
 Vcmi VCMI 0 {vcmi}
 
-* S1: sampler in track (PH1 = PH1E = vdd, PH1B = 0, PH2 = 0, PH2B = vdd); INP at a swept level
-* Ron = Re((V(INP) - V(BPP)) / I) at 10 kHz, I the mean of the current into INP and the current
-* out through S3 to VCMI: the switch's own gate and junction capacitance (about 4 % of Cs) takes
-* the difference, half of it at each end
-Vin1 SRC1 0 dc {vcm} ac 1
-Vam1 SRC1 INP1 0
-Vamc1 VCMI1 VCMI 0
-xtrk INP1 VCM SUMP1 SUMN1 VCM VCM VCMI1 VDD 0 VDD 0 VDD VDD 0 mosh_sampler
+* phases: hold in the first half of each period, track in the second. Each inverter gets
+* the complement of its phase. At the end of track PH1E falls, PH1 and PH1B follow one gap
+* later and PH2 rises one gap after that; the start of track runs the other way round.
+* Vstate at vdd turns every input over, so the AC runs below see the track state.
+Vstate TRACK 0 0
+Estate UNTRACK 0 TRACK 0 -1
+Vph1e PH1EIN UNTRACK pulse({vdd} 0 {tclk/2 + gap} 0.5n 0.5n {tclk/2 - gap - 0.5n} {tclk})
+Vph1 PH1IN UNTRACK pulse({vdd} 0 {tclk/2 + 2*gap} 0.5n 0.5n {tclk/2 - gap - 0.5n} {tclk})
+Vph1b PH1BIN TRACK pulse(0 {vdd} {tclk/2 + 2*gap} 0.5n 0.5n {tclk/2 - gap - 0.5n} {tclk})
+Vph2 PH2IN TRACK pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2 + 2*gap - 0.5n} {tclk})
+Vph2b PH2BIN UNTRACK pulse({vdd} 0 {tclk/2} 0.5n 0.5n {tclk/2 + 2*gap - 0.5n} {tclk})
+xdph1e PH1EIN 0 0 VDD VDD PH1E sky130_fd_sc_hd__inv_2
+xdph1 PH1IN 0 0 VDD VDD PH1 sky130_fd_sc_hd__inv_2
+xdph1b PH1BIN 0 0 VDD VDD PH1B sky130_fd_sc_hd__inv_2
+xdph2 PH2IN 0 0 VDD VDD PH2 sky130_fd_sc_hd__inv_2
+xdph2b PH2BIN 0 0 VDD VDD PH2B sky130_fd_sc_hd__inv_2
 
-* S2: sampler in hold (PH2 = vdd, PH2B = 0, the rest off); OUTP at the same level, SUMx at VCMI
-Vin2 SRC2 0 dc {vcm} ac 1
-Vam2 SRC2 OUTP2 0
-Vamc2 SUMP2 VCMI 0
-xhld VCM VCM SUMP2 VCMI OUTP2 VCM VCMI 0 VDD 0 VDD 0 VDD 0 mosh_sampler
+* input: the staircase with a small tone on top, straight into INP
+Blev LEVEL 0 v = {level_first} + {level_step}*stair(time/{tclk} - 0.25)
+Vtone SRC LEVEL sin(0 {tone_v} {tone_hz})
+Vamin SRC INP 0
+Vams3 VCMIS VCMI 0
 
-* S4: sampler in track, OUTP driven at VCM, OUTN held at VCM
-Vin3 SRC3 0 dc {vcm} ac 1
-Vam3 SRC3 OUTP3 0
-xsht VCM VCM SUMP3 SUMN3 OUTP3 VCM VCMI VDD 0 VDD 0 VDD VDD 0 mosh_sampler
+* outputs at VCM; OUTP driven for the AC runs, SUMP tied to VCMI only for S2's
+Vout SRCOUT 0 dc {vcm} ac 1
+Vamout SRCOUT OUTP 0
+Rtie SUMP TIE 1e15
+Vamtie TIE VCMI 0
+xdut INP VCM SUMP SUMN OUTP VCM VCMIS PH1 PH1B PH1E PH2 PH2B VDD 0 mosh_sampler
 
 .control
 set num_threads=1
-* levels 0.6-1.2 V a side in 50 mV steps (13); sums and extremes kept in variables,
-* since each ac run opens a new plot
-set n = 0
-set rsum = 0
-set rmax = 0
-set rmin = 1e12
-set r2max = 0
-foreach lev 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20
-  alter Vin1 dc = $lev
-  alter Vin2 dc = $lev
-  ac lin 1 10k 10k
-  let r1 = real(2*(v(INP1) - v(xtrk.BPP))/(i(Vam1) + i(Vamc1)))
-  let r2 = real(2*(v(OUTP2) - v(xhld.BPP))/(i(Vam2) + i(Vamc2)))
-  let r4 = real((v(OUTP3) - v(VCM))/i(Vam3))
-  echo "s1 at $lev V: $&r1 Ohm, s2: $&r2 Ohm"
-  let acc = $n + 1
-  set n = "$&acc"
-  let acc = $rsum + r1
-  set rsum = "$&acc"
-  let acc = 0.5*($rmax + r1 + abs($rmax - r1))
-  set rmax = "$&acc"
-  let acc = 0.5*($rmin + r1 - abs($rmin - r1))
-  set rmin = "$&acc"
-  let acc = 0.5*($r2max + r2 + abs($r2max - r2))
-  set r2max = "$&acc"
-  if $lev = 0.90
-    set r2vcm = "$&r2"
-    set r4vcm = "$&r4"
-  end
-end
+set numdgt=12
+set wr_vecnames
+set wr_singlescale
 
-* figures
-let ron_mean_ohm = $rsum/$n
-let ron_max_ohm = $rmax
-let ron_var_ohm = $rmax - $rmin
-let ron_s2_ohm = $r2vcm
-let ron_s2_max_ohm = $r2max
-let ron_s4_ohm = $r4vcm
-echo "ron_points = $n"
-echo "ron_mean_ohm = $&ron_mean_ohm"
-echo "ron_max_ohm = $&ron_max_ohm"
-echo "ron_var_ohm = $&ron_var_ohm"
-echo "ron_s2_ohm = $&ron_s2_ohm"
-echo "ron_s2_max_ohm = $&ron_s2_max_ohm"
-echo "ron_s4_ohm = $&ron_s4_ohm"
+* S2 in hold at each level from 0.6 to 1.2 V in 50 mV steps, then S4 in track at VCM.
+* Ron as in track: the switch's own capacitance takes the difference of its two currents.
+setplot new
+set store = $curplot
+let s2_level = vector(13)
+let ron_s2 = vector(13)
+let ron_s4 = vector(13)
+alter Rtie = 1m
+let k = 0
+while k < 13
+  alter Vout dc = 0.6 + 0.05*k
+  ac lin 1 10k 10k
+  set acplot = $curplot
+  let r2 = real(2*(v(OUTP) - v(xdut.BPP))/(i(Vamout) + i(Vamtie) + i(Vams3)))
+  setplot $store
+  let s2_level[k] = 0.6 + 0.05*k
+  let ron_s2[k] = {$acplot}.r2
+  destroy $acplot
+  let k = k + 1
+end
+alter Rtie = 1e15
+alter Vout dc = $&common
+alter Vstate dc = $&supply
+ac lin 1 10k 10k
+set acplot = $curplot
+let r4 = real((v(OUTP) - v(VCM))/i(Vamout))
+setplot $store
+let ron_s4 = {$acplot}.r4 + 0*ron_s2
+destroy $acplot
+setscale s2_level
+wrdata ron_ac.txt ron_s2 ron_s4
+alter Vstate dc = 0
+
+* S1 and Msw: one transient over the staircase, at most 2 ns a step (50 a tone cycle)
+save v(LEVEL) v(INP) v(xdut.BPP) v(SUMP) i(Vamin) i(Vams3)
+tran 2n $&tstop
+let lev = v(LEVEL)
+let vin = v(INP)
+let vbp = v(xdut.BPP)
+let vsum = v(SUMP)
+let iin = i(Vamin)
+let is3 = i(Vams3)
+
+* the last five tone cycles of each track, ending 10 ns before PH1E falls, on a uniform grid
+let cycles = 5
+let points = 50
+let samples = cycles*points
+let index = vector(count*samples)
+let window = floor(index/samples)
+let grid = (window + 2)*period - 10n - cycles/ftone + (index - window*samples)/(ftone*points)
+let tone = ftone
+
+set tranplot = $curplot
+setplot new
+let time = {$tranplot}.grid
+setscale time
+let level = interpolate({$tranplot}.lev)
+let tone_hz = {$tranplot}.tone + 0*time
+let v_in = interpolate({$tranplot}.vin)
+let v_bp = interpolate({$tranplot}.vbp)
+let v_sum = interpolate({$tranplot}.vsum)
+let i_in = interpolate({$tranplot}.iin)
+let i_s3 = interpolate({$tranplot}.is3)
+wrdata ron_track.txt level tone_hz v_in v_bp v_sum i_in i_s3
 .endc
 
 .end

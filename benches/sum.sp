@@ -1,4 +1,4 @@
-MOSH VCMI and the lowest summing node over the hold, S1 release and flip, at +-0.66 V (rows vcmi, sum_floor)
+MOSH VCMI and the lowest summing node over the hold, S1 release and flip, at +-vpk (rows vcmi, sum_floor)
 
 * include
 .include cells/mosh_top.spice
@@ -6,6 +6,8 @@ MOSH VCMI and the lowest summing node over the hold, S1 release and flip, at +-0
 
 * parameters
 .param vcm = 0.9
+* differential peak of the alternating input: 10 % over the full scale for the rows
+.param vpk = 0.66
 
 * sources and loads
 Vdd VDD 0 {vdd}
@@ -17,11 +19,11 @@ Ibias VDD IBIAS 1u
 Vclkin CLKIN 0 pulse(0 {vdd} 2.5u 0.5n 0.5n 2.4995u 5u)
 xdrv CLKIN 0 0 VDRV VDRV CLK sky130_fd_sc_hd__inv_2
 
-* input: 10 % over the full scale, alternating +0.66 and -0.66 V
-Vdiff VD 0 pwl(0 -0.66 5u -0.66 5.01u 0.66 10u 0.66 10.01u -0.66 15u -0.66 15.01u 0.66
-+ 20u 0.66 20.01u -0.66 25u -0.66 25.01u 0.66 30u 0.66 30.01u -0.66 35u -0.66 35.01u 0.66
-+ 40u 0.66 40.01u -0.66 45u -0.66 45.01u 0.66 50u 0.66 50.01u -0.66 55u -0.66 55.01u 0.66
-+ 60u 0.66 60.01u -0.66 65u -0.66 65.01u 0.66)
+* input: alternating -vpk and +vpk, changed as each track phase starts
+Vdiff VD 0 pwl(0 {-vpk} 5u {-vpk} 5.01u {vpk} 10u {vpk} 10.01u {-vpk} 15u {-vpk} 15.01u {vpk}
++ 20u {vpk} 20.01u {-vpk} 25u {-vpk} 25.01u {vpk} 30u {vpk} 30.01u {-vpk} 35u {-vpk} 35.01u {vpk}
++ 40u {vpk} 40.01u {-vpk} 45u {-vpk} 45.01u {vpk} 50u {vpk} 50.01u {-vpk} 55u {-vpk} 55.01u {vpk}
++ 60u {vpk} 60.01u {-vpk} 65u {-vpk} 65.01u {vpk})
 Esrcp SRCP VCM VD 0 0.5
 Esrcn SRCN VCM VD 0 -0.5
 Rsrcp SRCP INP 1k

@@ -23,11 +23,12 @@ xnbnt2 NCY VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.15 as=0.15 pd=1.
 
 * PMOS cascode bias, 1/3 uA from three NMOS units in series
 * diode at the PMOS cascodes' density on a triode device: Vsd 0.17-0.26 V for the branch sources
+* L = 7 um, not 8: the high output at ss_hot keeps 50 mV on the PMOS cascode out to a 0.62 V peak
 xnbpc1 VBPC VBN NPX VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpc2 NPX VBN NPY VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpc3 NPY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbpc VBPC VBPC PCX VDD sky130_fd_pr__pfet_01v8 w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24
-xpbpt PCX VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpbpt PCX VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * CMC replica at 1/6 of a branch: sink unit less two tail units, through source unit and cascode
 * VBCM settles where the branch source carries its share, so the CMFB rests with the outputs at VCM
@@ -37,9 +38,10 @@ xprtail1 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.5
 xprtail2 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrsink VBCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCMI from VCM by a resistor ratio, 9/17 of VCM (0.476 V) at every corner
+* VCMI from VCM by a resistor ratio, 10/18 of VCM (0.5 V) at every corner, the top of the
+* window less the spread, so the summing node's floor allows the widest input
 * A diode ratio only holds in weak inversion, and the lvt threshold spans 0.13-0.66 V over
-* the corners. 17 equal high-po units of about 53 kOhm, 1 uA from VCM, 212 kOhm at VCMI.
+* the corners. 18 equal high-po units of about 53 kOhm, 0.94 uA from VCM, 236 kOhm at VCMI.
 * Their poly-to-substrate capacitance stands in for the chain's inner wire loads.
 xrcmtop1 VCM RCT1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrcmtop2 RCT1 RCT2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -57,7 +59,8 @@ xrcmbot5 RCB4 RCB5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrcmbot6 RCB5 RCB6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrcmbot7 RCB6 RCB7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrcmbot8 RCB7 RCB8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrcmbot9 RCB8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot9 RCB8 RCB9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcmbot10 RCB9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * 1 pF decoupling against the summing-node switches' charge
 xcdec VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -1,19 +1,4 @@
 * mosh_clkgen: non-overlapping track and hold phases, with the early phase for S3
-*
-* Ports (in order):
-*   CLK     in   200 kHz, 50 %; high = track, low = hold (from a kit inverter in the benches)
-*   PH1     out  track phase: S1 and S4 NMOS, CMFB
-*   PH1B    out  PH1 inverted (made from PH1 itself): S1 and S4 PMOS, CMFB
-*   PH1E    out  early track phase: S3; tapped ahead of PH1 in the same chain, so it falls
-*                first (the sampling instant) and rises first
-*   PH2     out  hold phase: S2 NMOS, CMFB
-*   PH2B    out  PH2 inverted (made from PH2 itself): S2 PMOS, CMFB
-*   VDD, VSS supply
-* Static CMOS, logic at L = 0.15 um, delays from L = 2 um inverters. No static current;
-* 0.15 uA at 200 kHz, tt, with the switch gates it drives (budget 1.0 uA, architecture).
-* Cross-coupled NOR pair: the track NOR waits for PH2 low and PH2B high (through FB2), the
-* hold NOR for PH1 low and PH1B high (through FB1), so both halves of each gate are open
-* before the other phase starts (DR-4).
 
 .subckt mosh_clkgen CLK PH1 PH1B PH1E PH2 PH2B VDD VSS
 
@@ -22,6 +7,9 @@ xclkbn CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xclkbp CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * track NOR: TRK = NOR(CLKB, PH2, FB2)
+* The track NOR waits for PH2 low and PH2B high (through FB2), and the hold NOR for PH1 low
+* and PH1B high (through FB1), so both halves of each gate are open before the other phase
+* starts (DR-4).
 * PMOS W = 1.26 um: three in series, edges like the 0.84 um inverters
 xtrkna TRK FB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrknb TRK PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,18 +1,4 @@
-* mosh_sampler: bottom-plate sampling network of the flip-around track-and-hold
-*
-* Ports (in order):
-*   INP, INN     in    input a side, 0.6-1.2 V (VCM 0.9 V), through the 1 kOhm source resistor
-*   SUMP, SUMN   inout top plates: SUMP to the OTA's INN, SUMN to its INP
-*   OUTP, OUTN   inout OTA outputs; bottom plates flip onto them in hold
-*   VCMI         in    OTA input common mode, 0.42-0.52 V, from mosh_bias
-*   PH1, PH1B    in    track phase and its complement: S1 (input), S4 (output short)
-*   PH1E         in    early track phase: S3 (top plates to VCMI), falls first (sampling instant)
-*   PH2, PH2B    in    hold phase and its complement: S2 (flip)
-*   VDD, VSS     supply, bodies of the switches
-* No static current. Switch gate loads are budgeted with mosh_clkgen (1.0 uA at 200 kHz).
-* S1 from a Ron(v) sweep at ss_cold (lvt devices, DR-6): mean <= 1 kOhm, variation <= 800 Ohm
-* over 0.6-1.2 V a side, at every corner (benches/ron.sp).
-* Drawn by layout/mosh_sampler.py: the wire loads come from its extraction, not from here.
+* mosh_sampler: bottom-plate sampling network with bootstrapped input switches
 
 .subckt mosh_sampler INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH2 PH2B VDD VSS
 
@@ -38,6 +24,51 @@ xs1pp INP PH1B BPP VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=
 * S1 N
 xs1nn INN PH1 BPN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1pn INN PH1B BPN VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* Msw P: bootstrapped input switch beside S1, INP to BPP in track
+* W = 10 um, L = 0.15: about 150 Ohm at ss_cold with VGS ~ 0.9 VDD, flat but for body effect;
+* L at minimum, since its gate load sets the size of Cb
+xmswp INP GATEP BPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* bootstrap P: Cb charged to VDD in hold, put between INP and GATEP in track
+* Cb = 400 fF (14 x 14 um): C_G ~ 35 fF, C_par ~ 8 fF, so Cb >= 4 C_G + 5 C_par Vin/VDD = 170 fF;
+* VGS = (Cb VDD - C_par Vin) / (Cb + C_G) stays above 0.9 VDD
+xcbp BOOTTP BOOTBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* charger: PMOS, gate on GATEP, well on the boosted plate; an NMOS would reach only 0.95 V at ss_cold
+xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx
+xbotp BOOTBP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom plate onto the input in track; xink on PH1 pulls it up as the boost starts, so it
+* never floats below VSS while Cb shares its charge with the gate
+xinp BOOTBP GATEP INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinkp BOOTBP PH1 INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass PMOS, boosted plate onto the gate; its gate PASSGP sits at VDD in hold, on the input in track
+xpassp BOOTTP PASSGP GATEP BOOTTP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpupp PASSGP PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PASSGP to the bottom plate: PH1 starts the boost, the boosted gate finishes it above VDD - Vth
+xkickp PASSGP PH1 BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpgp PASSGP GATEP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gate to VSS in hold through two NMOS; the upper one's gate at VDD keeps VDS below VDD,
+* and xprep holds their middle at VDD in track, so in track the upper one stands across the
+* boosted gate less VDD, not less VDD - Vth
+xoffap GATEP VDD OFFMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffbp OFFMP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprepp OFFMP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Msw N and its bootstrap
+xmswn INN GATEN BPN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbn BOOTTN BOOTBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn BOOTBN GATEN INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinkn BOOTBN PH1 INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassn BOOTTN PASSGN GATEN BOOTTN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpupn PASSGN PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickn PASSGN PH1 BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpgn PASSGN GATEN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffbn OFFMN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprepn OFFMN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S2 P: flip, BPP to OUTP in hold
 * W = 3 / 6 um: 3.7 kOhm at most over 0.6-1.2 V at ss_cold (budget 10 kOhm)

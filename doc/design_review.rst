@@ -6,7 +6,8 @@ limits and budgets (DR-1 to DR-13) and a second reading of the plan against the
 specification (SR-1). The first circuit was then reviewed as built (RV-1 to RV-6), and the
 plan for the drawn core and the model was read against it (RV-7 to RV-11). The change to the
 OTA's load that the model's noise estimate called for was worked through the same way
-(RV-12). Each case below
+(RV-12). The drawn core was then reviewed from its GDS and extraction (LR-1 to LR-5), and the
+plan for the bootstrapped input switch was read against the built circuit (BR-1 to BR-5). Each case below
 was worked through on the plan or on the circuit. The last two columns name the bench, row,
 test or run that covers the fix and where it stands. "Covered" means that the bench runs in
 ``make test`` at every corner and its row is judged; "later" names the step that brings it.
@@ -220,3 +221,89 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        ``make crossings``
      - covered: noise 112.28 uV at ss_hot, settling 0.0001 mV, phase margin 86.46 deg at
        worst (whole run on d1fb911)
+   * - LR-1
+     - Magic's antennacheck gives the N-side S3 gate an effective ratio of 2379 against 400:
+       two 105 um PH1E rails on met3 end on 0.15 um2 of gate. signoff does not check
+       antennas.
+     - high
+     - Each S3 gate reaches PH1E through a met4 hop just before it, with via2 and via3 apart
+       on the met3 island. ``make antenna`` runs Magic's antennacheck on every drawn cell and
+       fails on any violation or on output it cannot read; ``make test`` runs it, and
+       ``signoff/pending`` says that it stands in for signoff.
+     - ``make antenna`` (``layout/antenna.py``)
+     - covered: 0 violations over 92 devices; 1 on the core before the repair
+   * - LR-2
+     - Magic extracts met4 over capm over met3 at 84 aF/um2, so met4 over the whole top plate
+       adds 127.7 fF a side to Cs (3133.7 fF for about 3010) and kT/C reads 2 % low.
+     - medium
+     - Met4 over each top plate only as the bar over its via3 row, on Cs, Cb and the dummies.
+     - ``layout/core_caps.py``; rows ``noise``, ``gain_error``
+     - covered: Cs 3019.5 fF, 13.5 fF of it wiring
+   * - LR-3
+     - Each side's met5 summing-node strap runs over the other side's top plates: 40 fF from
+       SUMP to SUMN, beta 0.911 extracted against 0.934 on the schematic.
+     - medium
+     - Each side's straps over its own plates and in the band between the tabs and the dummy.
+     - ``layout/core_caps.py``; ``benches/loop.sp`` (beta)
+     - covered: 1.5 fF from SUMP to SUMN, beta 0.928 at tt
+   * - LR-4
+     - SUMP and SUMN leave the core 16 um inside the rail ring on opposite sides, so the OTA's
+       inputs would arrive by unequal routes over different clock lines.
+     - medium
+     - The N half mirrored about the array's horizontal axis (still A onto B), both S3 and
+       both summing-node exits on the left edge, the ring open there, every pin on the
+       boundary.
+     - the layout picture; the pin table in ``doc/layout.md``
+     - covered
+   * - LR-5
+     - 28.4 fF from PH1E to VCMI, about 51 fC into VCMI at the sampling edge.
+     - low
+     - A VSS rail between VCMI and PH1E.
+     - ``layout/core_caps.py``
+     - covered: 0.61 fF
+   * - BR-1
+     - A bootstrapped NMOS in place of the gate releases about 0.94 fC differential against
+       the gate's 68 fC, so with S3 on PH2B the held error would be about 0.3 mV and both
+       ordering faults would go uncaught; the specification names transmission-gate input
+       switches.
+     - high
+     - Msw goes in parallel with the gate S1, which stays.
+     - faults of ``signoff/mosh.toml``
+     - FAULTS_STATUS
+   * - BR-2
+     - The switch does not bound the range at 1.62 V: the flip lowers SUMx by about 0.4 V per
+       volt of differential input, so the 150 mV floor bounds the full scale near 0.72 V with
+       VCMI at 0.478 V, and the OTA's swing bounds it too.
+     - medium
+     - range_v measured for the gate alone and for the pair from the model's SNDR, the
+       summing-node floor and the OTA's saturation together, the binding one named; VCMI
+       raised to 10/18 of VCM and the PMOS cascode bias's triode device shortened to
+       L = 7 um; rows at the widest peak reached.
+     - ``make range`` (``doc/range.md``); rows ``range_sndr``, ``range_sum_floor``,
+       ``range_ota_swing``
+     - RANGE_STATUS
+   * - BR-3
+     - With the clock stopped in track, the boosted gate leaks (about 3 mV/us at ff, 1.98 V,
+       125 C) and Msw opens; alone it would leave a stale sample.
+     - medium
+     - The gate S1 in parallel keeps the input connected; ``make restart`` runs a 1 ms stop in
+       track there and prints the first sample's error.
+     - ``make restart`` (``doc/restart.md``)
+     - RESTART_STATUS
+   * - BR-4
+     - An operating point never charges Cb, so AC sweeps read the gate alone.
+     - high
+     - The ron bench and the model read one transient a corner: a staircase that steps in
+       hold and a 10 MHz tone in each track, from which Fourier sums give Ron, C_track and Cs.
+     - rows ``s1_ron_mean``, ``s1_ron_variation``, ``sndr``, ``model_agreement``;
+       ``tests/test_model.py``
+     - covered
+   * - BR-5
+     - Cb sized without the gate's fixed loads lets Ron rise 45 % over 0.6-1.2 V at ss_cold;
+       an NMOS charger reaches only 0.95 V.
+     - medium
+     - Cb = 400 fF against 4 C_G + 5 C_par Vin/VDD = 170 fF; a PMOS charger with its well on
+       the boosted plate; the bench prints VGS against the input and the voltage across every
+       device.
+     - ``benches/boot.sp``; rows ``boot_vgs``, ``boot_stress``
+     - BOOT_STATUS

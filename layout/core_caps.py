@@ -1,20 +1,4 @@
-"""Capacitances of the drawn sampling core, read from its extraction.
-
-Run as `python3 layout/core_caps.py [build/extracted/mosh_sampler.spice]` after
-`signoff extract signoff/core.toml mosh_sampler`. Prints, for each side:
-  - Cs: the MIM units' nominal capacitance (kit model at typical: 2 fF/um2 over the
-    area and 0.19 fF/um over the perimeter, each side 0.025 um short of the drawn
-    capm) plus the extracted plate-to-plate wiring in parallel with them;
-  - the wiring capacitance at SUMx and at BPx, net by net;
-  - the direct coupling of SUMx to its own output, C_same, and to the other side's
-    output, C_cross, and the gain term they give, -(C_same - C_cross)/Cs: in track both
-    outputs sit together at the output common mode (S4), in hold they carry the held
-    signal, so that charge is not sampled and the loop does not divide it down;
-  - apart from them, SUMx to the other side's bottom plate, C_xbp. That plate is on the
-    other input in track and on the other output in hold, so C_xbp samples the input as
-    Cs does with the other sign: it cancels in the held output and gives no gain term,
-    and only lowers beta, to (Cs - C_xbp)/(Cs + C_xbp + C_SUMx).
-"""
+# Capacitances of the drawn sampling core from its extraction (doc/layout.md explains each figure)
 import re
 import sys
 from collections import defaultdict
@@ -25,6 +9,7 @@ DW = -0.025             # um, m3_dw at typical
 
 SIDES = {"P": ("SUMP", "BPP", "OUTP", "OUTN", "BPN"),
          "N": ("SUMN", "BPN", "OUTN", "OUTP", "BPP")}
+BOOT = ("GATE", "BOOTT", "BOOTB", "PASSG")
 
 
 def mim(w, l):
@@ -37,7 +22,11 @@ def read(path):
     caps = defaultdict(float)
     mims = defaultdict(float)
     units = defaultdict(int)
-    for line in open(path):
+    try:
+        text = open(path).read().splitlines()
+    except OSError as e:
+        sys.exit(f"{path}: {e.strerror}; run signoff extract first, no figure")
+    for line in text:
         f = line.split()
         if not f or f[0].startswith("*"):
             continue
@@ -58,6 +47,10 @@ def read(path):
 
 def c(caps, a, b):
     return caps.get(tuple(sorted((a, b))), 0.0)
+
+
+def wiring(caps, node, skip=()):
+    return sum(v for (a, b), v in caps.items() if node in (a, b) and not {a, b} & set(skip))
 
 
 def main(path):
@@ -83,8 +76,13 @@ def main(path):
               f" C_cross ({s} to {other_out}) = {1e15 * c_cross:.3f} fF")
         print(f"  C_xbp ({s} to {other_bp}, sampled like Cs, no gain term) = {1e15 * c_xbp:.3f} fF")
         print(f"  gain term -(C_same - C_cross)/Cs = {-100 * (c_same - c_cross) / cs + 0.0:+.4f} %")
+        boot = [(net + side, mims.get(("BOOTT" + side, "BOOTB" + side), 0.0)) for net in BOOT]
+        if boot[0][0] in {n for pair in caps for n in pair}:
+            listed = ", ".join(f"{net} {1e15 * wiring(caps, net):.1f}" for net, _ in boot)
+            print(f"  bootstrap: Cb {1e15 * boot[0][1]:.1f} fF; wiring {listed} fF")
     print(f"SUMP to SUMN: {1e15 * c(caps, 'SUMP', 'SUMN'):.1f} fF;"
-          f" BPP to BPN: {1e15 * c(caps, 'BPP', 'BPN'):.1f} fF")
+          f" BPP to BPN: {1e15 * c(caps, 'BPP', 'BPN'):.1f} fF;"
+          f" PH1E to VCMI: {1e15 * c(caps, 'PH1E', 'VCMI'):.2f} fF")
 
 
 if __name__ == "__main__":

@@ -1,17 +1,4 @@
-"""Draw the MOSH sampling core (cell mosh_sampler) on sky130A with klayout.db.
-
-Run as `$PYTHON_EXE layout/mosh_sampler.py`; writes build/gds/mosh_sampler.gds.
-
-Floorplan (um, origin at the lower-left capm corner of the array):
-  - Cs: 2 rows x 4 columns of 19.22 um MIM units, ABBA over BAAB (A = P side,
-    B = N side), 1.48 um apart, inside four separate narrow dummy strips tied to VSS.
-  - Each unit's bottom plate reaches out of the array on a met3 tab at its outer
-    edge (row 0 up, row 1 down); bottom plates are joined on met2, top plates on met5.
-  - P switches in a row above the array, N switches below; the N half is the P half
-    turned 180 degrees about the array's centre, which maps every A unit onto a B unit.
-  - Horizontal met3 rails (supplies, VCMI, OUTx, phases) above the P switches and below
-    the N switches, joined by vertical met2 lines beside the array.
-"""
+# MOSH sampling core (mosh_sampler) drawn with klayout.db; floorplan in doc/layout.md
 import os
 import klayout.db as db
 
@@ -36,32 +23,44 @@ CUT = {
     "m4": ("via4", 0.80, 1.18, 1.60),
 }
 
-# ---------------------------------------------------------------- array geometry
+# ---------------------------------------------------------------- array
 CS = 19.22              # unit capm side: 750 fF at 2 fF/um2 with its perimeter
 GAP = 1.48              # capm to capm, different bottom plates (capm.2b + capm.3)
 PITCH = CS + GAP
-W = 4 * CS + 3 * GAP    # array width
-H = 2 * CS + GAP        # array height
-TAB = 1.0               # bottom-plate tab beyond capm, holds via2 (>= 0.14 from capm)
-WD = 1.0                # dummy strip width (capm.1)
-DUM_Y = H + TAB + 1.34  # top dummy's capm: 1.34 um from the tabs' met3 (capm.11)
-OFF = 4.0               # x offset of each unit's plate connections inside its column
+W = 4 * CS + 3 * GAP
+H = 2 * CS + GAP
+TAB = 1.0               # bottom-plate tab beyond capm, holds via2
+WD = 1.0                # dummy strip width
+DUM_Y = H + TAB + 1.34  # outer dummy's capm, 1.34 um from the tabs' met3 (capm.11)
+OFF = 4.0               # bottom-plate via2 inside its column
+STRAP_Y = H + 1.15      # bottom-plate strap, met2
+SUM_Y = H + 1.7         # top-plate strap, met4, between the tabs and the dummy
 
-# ---------------------------------------------------------------- switch row geometry
-YB = H + 4.8            # bottom of the switches' lower met1 bus (met3 1.34 um clear of capm)
-YT = YB + 3.9           # top edge of every switch's diffusion
-SD = 0.6                # source/drain region length
-RAILS = ["VSS", "VDD", "OUT", "VCMI", "PH1E", "PH1", "PH1B", "PH2", "PH2B"]
+# ---------------------------------------------------------------- switch row and rails
+YB = H + 4.8            # lower met1 bus
+YT = YB + 3.9           # top edge of every diffusion
+SD = 0.6
+X3 = 0.0                # S3, over the summing-node exit
+RAILS = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUT"]
 RAIL_Y0, RAIL_W, RAIL_P = YT + 3.2, 0.6, 1.1
-LINES = ["VSS", "OUT", "VDD", "VCMI", "PH1E", "PH1", "PH1B", "PH2", "PH2B"]
-LINE_X0, LINE_W, LINE_P = -3.9, 0.5, 0.9
-XL = LINE_X0 - (len(LINES) - 1) * LINE_P - LINE_W - 0.2
-XR = W - XL
+TOP = RAIL_Y0 + (len(RAILS) - 1) * RAIL_P + RAIL_W
 
-# net names of each half; the N half is the P half turned about the array's centre
+# ---------------------------------------------------------------- bootstrap
+BSD = 0.9               # source/drain length: a met1 stub fits beside each gate pad
+TRACKS = {"BOOTT": YB + 1.9, "PASSG": YB + 1.35, "GATE": YB + 0.8, "BOOTB": YB + 0.25}
+CB = 14.0
+XC = W + GAP + WD + 1.48          # Cb's capm, its met3 1.2 um from the right dummy's
+YC = YB - 0.6 - CB
+
+# ---------------------------------------------------------------- lines down the right side
+LINES = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUTA", "OUTB"]
+LINE_X0, LINE_W, LINE_P = XC + CB + 1.02, 0.5, 0.9
+XL = -4.0
+XR = LINE_X0 + (len(LINES) - 1) * LINE_P + LINE_W / 2 + 0.2
+
 NETS = {
-    "P": {"IN": "INP", "BP": "BPP", "SUM": "SUMP", "OUT": "OUTP", "OUTX": "OUTN"},
-    "N": {"IN": "INN", "BP": "BPN", "SUM": "SUMN", "OUT": "OUTN", "OUTX": "OUTP"},
+    "P": {"IN": "INP", "BP": "BPP", "SUM": "SUMP", "OUT": "OUTP", "LINE": "OUTA"},
+    "N": {"IN": "INN", "BP": "BPN", "SUM": "SUMN", "OUT": "OUTN", "LINE": "OUTB"},
 }
 
 layout = db.Layout()
@@ -70,6 +69,8 @@ top = layout.create_cell("mosh_sampler")
 LI = {k: layout.layer(*v) for k, v in L.items()}
 LL = {k: layout.layer(*v) for k, v in LABEL.items()}
 T = db.DCplxTrans()     # transform of the half being drawn
+track_x = {}            # x of every via onto a bootstrap track
+offm_x = []             # x of every region on the off stack's middle node
 
 
 def snap(v):
@@ -110,24 +111,78 @@ def wire(metal, x1, y1, x2, y2, w):
     box(metal, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
 
-# ---------------------------------------------------------------- devices
+def rail_y(net):
+    return RAIL_Y0 + RAILS.index(net) * RAIL_P + RAIL_W / 2
+
+
+def line_x(net):
+    return LINE_X0 + LINES.index(net) * LINE_P
+
+
+def to_rail(x, y, net):
+    """Met2 strap from a via at (x, y) on met1 up to the rail of net."""
+    stack(x, y, "m1", "m2")
+    wire("m2", x, y, x, rail_y(net), 0.34)
+    stack(x, rail_y(net), "m2", "m3")
+
+
+def to_track(x, y, net):
+    """Met1 stub from (x, y) down to a via onto the bootstrap track of net."""
+    ty = TRACKS[net]
+    box("m1", x - 0.145, ty, x + 0.145, y)
+    stack(x, ty, "m1", "m2")
+    track_x.setdefault(net, []).append(x)
+
+
+def tap_bar(x0, x1, kind):
+    """Body tap bar above a device row; returns the x of its via."""
+    box("tap", x0, YT + 1.95, x1, YT + 2.55)
+    box("psdm" if kind == "n" else "nsdm", x0 - 0.125, YT + 1.825, x1 + 0.125, YT + 2.675)
+    x = x0 + 0.2
+    while x + 0.17 <= x1 - 0.2:
+        box("licon", x, YT + 2.165, x + 0.17, YT + 2.335)
+        box("mcon", x, YT + 2.165, x + 0.17, YT + 2.335)
+        x += 0.5
+    box("li", x0 + 0.1, YT + 2.0, x1 - 0.1, YT + 2.5)
+    box("m1", x0 + 0.1, YT + 2.0, x1 - 0.1, YT + 2.5)
+    return x0 + 0.25
+
+
+def contacts(cx, yb, wf):
+    """Licon and mcon column on a source/drain region; returns its lower and upper y."""
+    n = int((wf - 0.26 - 0.17) / 0.36 + 1e-6) + 1
+    span = (n - 1) * 0.36 + 0.17
+    ys = yb + (wf - span) / 2
+    for k in range(n):
+        y = ys + k * 0.36
+        box("licon", cx - 0.085, y, cx + 0.085, y + 0.17)
+        box("mcon", cx - 0.085, y, cx + 0.085, y + 0.17)
+    box("li", cx - 0.165, ys - 0.08, cx + 0.165, ys + span + 0.08)
+    return ys - 0.06, ys + span + 0.06
+
+
+def poly_pad(x, y):
+    sq("poly", x, y, 0.37)
+    sq("licon", x, y, 0.17)
+    sq("npc", x, y, 0.37)
+
+
+# ---------------------------------------------------------------- switches
 def mosfet(x0, wf, l, nf, kind, lvt):
     """Transistor with nf gate fingers of width wf, diffusion top at YT.
 
-    Even source/drain regions (A) rise on met1 to bus A above the gate strap, odd
-    ones (B) fall to bus B at YB. The gates join in a poly strap above the
-    diffusion, contacted at its right end. Body tap bar above bus A.
-    Returns the x of the gate contact, of the diffusion's end, and of the tap bar.
+    Even source/drain regions rise on met1 to bus A above the gate strap, odd ones
+    fall to bus B at YB. The gates join in a poly strap above the diffusion,
+    contacted at its right end. Returns the x of the gate contact and of the
+    diffusion's end.
     """
     yb = YT - wf
     xe = x0 + nf * l + (nf + 1) * SD
     gx, gy = xe + 0.55, YT + 0.55
     box("diff", x0, yb, xe, YT)
-    imp = "nsdm" if kind == "n" else "psdm"
-    box(imp, x0 - 0.125, yb - 0.125, xe + 0.125, YT + 0.125)
+    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, yb - 0.125, xe + 0.125, YT + 0.125)
     if lvt:
         box("lvtn", x0 - 0.18, yb - 0.18, xe + 0.18, YT + 0.18)
-    # gates and their strap
     for i in range(nf):
         xg = x0 + SD + i * (SD + l)
         box("poly", xg, yb - 0.2, xg + l, YT + 0.5)
@@ -135,191 +190,288 @@ def mosfet(x0, wf, l, nf, kind, lvt):
     sq("licon", gx, gy, 0.17)
     sq("npc", gx, gy, 0.37)
     stack(gx, gy, "li", "m2")
-    # source/drain contacts
-    n = int((wf - 0.26 - 0.17) / 0.36 + 1e-6) + 1
-    span = (n - 1) * 0.36 + 0.17
-    ys = yb + (wf - span) / 2
     for j in range(nf + 1):
         cx = x0 + j * (SD + l) + SD / 2
-        for k in range(n):
-            y = ys + k * 0.36
-            box("licon", cx - 0.085, y, cx + 0.085, y + 0.17)
-            box("mcon", cx - 0.085, y, cx + 0.085, y + 0.17)
-        box("li", cx - 0.165, ys - 0.08, cx + 0.165, ys + span + 0.08)
+        lo, hi = contacts(cx, yb, wf)
         if j % 2 == 0:
-            box("m1", cx - 0.145, ys - 0.06, cx + 0.145, YT + 1.5)
+            box("m1", cx - 0.145, lo, cx + 0.145, YT + 1.5)
         else:
-            box("m1", cx - 0.145, YB, cx + 0.145, ys + span + 0.06)
-    # body tap
-    tx0, tx1 = x0 - 0.6, gx + 0.4
-    box("tap", tx0, YT + 1.95, tx1, YT + 2.55)
-    box("psdm" if kind == "n" else "nsdm", tx0 - 0.125, YT + 1.825, tx1 + 0.125, YT + 2.675)
-    x = tx0 + 0.2
-    while x + 0.17 <= tx1 - 0.2:
-        box("licon", x, YT + 2.165, x + 0.17, YT + 2.335)
-        box("mcon", x, YT + 2.165, x + 0.17, YT + 2.335)
-        x += 0.5
-    box("li", tx0 + 0.1, YT + 2.0, tx1 - 0.1, YT + 2.5)
-    box("m1", tx0 + 0.1, YT + 2.0, tx1 - 0.1, YT + 2.5)
+            box("m1", cx - 0.145, YB, cx + 0.145, hi)
     if kind == "p":
-        box("nwell", tx0 - 0.4, yb - 0.4, tx1 + 0.4, YT + 2.95)
-    return gx, xe, tx0
-
-
-def rail_y(net):
-    return RAIL_Y0 + RAILS.index(net) * RAIL_P + RAIL_W / 2
-
-
-def to_rail(x, y, net):
-    """Met2 strap from a via at (x, y) on met1 up to the rail of net."""
-    stack(x, y, "m1", "m2")
-    yr = rail_y(net)
-    wire("m2", x, y, x, yr, 0.34)
-    stack(x, yr, "m2", "m3")
+        box("nwell", x0 - 1.0, yb - 0.4, gx + 0.8, YT + 2.95)
+    return gx, xe
 
 
 def switch(x0, wf, l, nf, kind, lvt, gate, body):
     """One switch: its gate strapped to a phase rail, its tap to its body rail."""
-    gx, xe, tx0 = mosfet(x0, wf, l, nf, kind, lvt)
-    wire("m2", gx, YT + 0.55, gx, rail_y(gate), 0.34)
-    stack(gx, rail_y(gate), "m2", "m3")
-    to_rail(tx0 + 0.25, YT + 2.25, body)
+    gx, xe = mosfet(x0, wf, l, nf, kind, lvt)
+    if gate == "PH1E":
+        # Through met4: while met3 is etched the gate must not carry the long PH1E rails
+        # (antenna ratio 2379 against 400 without it). via2 and via3 are kept apart on
+        # the island, since Magic's antennacheck sees through a stacked pair.
+        yi = RAIL_Y0 - 0.6
+        wire("m2", gx, YT + 0.55, gx, yi, 0.34)
+        stack(gx, yi, "m2", "m3")
+        box("m3", gx - 0.25, yi - 0.25, gx + 0.75, yi + 0.25)
+        stack(gx + 0.5, yi, "m3", "m4")
+        wire("m4", gx + 0.5, yi, gx + 0.5, rail_y(gate), 0.3)
+        stack(gx + 0.5, rail_y(gate), "m3", "m4")
+    elif gate in RAILS:
+        wire("m2", gx, YT + 0.55, gx, rail_y(gate), 0.34)
+        stack(gx, rail_y(gate), "m2", "m3")
+    else:
+        to_track(gx, YT + 0.55, gate)
+    to_rail(tap_bar(x0 - 0.6, gx + 0.4, kind), YT + 2.25, body)
+    return gx, xe
+
+
+# ---------------------------------------------------------------- bootstrap devices
+def strip(x0, wf, kind, regions, gates, tap):
+    """Minimum-length devices on one diffusion: regions and gates in order, by net.
+
+    Track nets fall on met1 to their met2 track below the row (gates through a poly
+    pad below the diffusion), rail nets rise on met2 to their rail (gates through a
+    pad above), IN rises on met1 to bus A, None is left uncontacted.
+    """
+    l = 0.15
+    yb = YT - wf
+    xe = x0 + len(gates) * l + len(regions) * BSD
+    box("diff", x0, yb, xe, YT)
+    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, yb - 0.125, xe + 0.125, YT + 0.125)
+    for j, net in enumerate(regions):
+        cx = x0 + j * (BSD + l) + BSD / 2
+        if net is None:
+            continue
+        lo, hi = contacts(cx, yb, wf)
+        if net in TRACKS:
+            to_track(cx, hi, net)
+        elif net in ("IN", "OFFM"):   # up to bus A, or to the OFFM bus beside it
+            box("m1", cx - 0.145, lo, cx + 0.145, YT + 1.5)
+            if net == "OFFM":
+                offm_x.append(cx)
+        else:
+            box("m1", cx - 0.145, lo, cx + 0.145, YT + 0.55)
+            to_rail(cx, YT + 0.55, net)
+    for i, net in enumerate(gates):
+        xg = x0 + BSD + i * (BSD + l)
+        gx = xg + l / 2
+        if net in TRACKS:
+            box("poly", xg, yb - 0.4, xg + l, YT + 0.2)
+            poly_pad(gx, yb - 0.4)
+            stack(gx, yb - 0.4, "li", "m1")
+            to_track(gx, yb - 0.4, net)
+        else:
+            box("poly", xg, yb - 0.2, xg + l, YT + 0.55)
+            poly_pad(gx, YT + 0.55)
+            stack(gx, YT + 0.55, "li", "m1")
+            to_rail(gx, YT + 0.55, net)
+    tx = tap_bar(x0 - 0.6, xe + 0.6, kind)
+    if tap in TRACKS:           # a well on a boosted net: down to its track
+        stack(tx, YT + 2.25, "m1", "m2")
+        box("m2", tx - 0.17, TRACKS[tap], tx + 0.17, YT + 2.25)
+        track_x.setdefault(tap, []).append(tx)
+    else:
+        to_rail(tx, YT + 2.25, tap)
+    if kind == "p":
+        box("nwell", x0 - 1.0, yb - 0.4, xe + 1.0, YT + 2.95)
     return xe
 
 
-def mim_unit(x, y, tab_up, pad_x, via4_at):
-    """One 19.22 um MIM unit: capm on a met3 bottom plate, via3 array to a met4 top plate."""
-    box("capm", x, y, x + CS, y + CS)
-    box("m3", x - 0.14, y - 0.14, x + CS + 0.14, y + CS + 0.14)
-    ty = y + CS if tab_up else y - TAB
+# ---------------------------------------------------------------- capacitors
+def plate(x, y, w, h):
+    """MIM capacitor: capm on its met3 bottom plate."""
+    box("capm", x, y, x + w, y + h)
+    box("m3", x - 0.14, y - 0.14, x + w + 0.14, y + h + 0.14)
+
+
+def bar(x1, y1, x2, y2, spans):
+    """Met4 strap on a top plate with a row of via3 along it, only where it lies on capm.
+
+    spans: the (from, to) ranges of capm under the strap, along its length.
+    """
+    box("m4", x1, y1, x2, y2)
+    horizontal = (x2 - x1) > (y2 - y1)
+    for a, b in spans:
+        n = int((b - a - 1.2) / 1.2 + 1e-6) + 1
+        start = (a + b) / 2 - (n - 1) * 0.6
+        for k in range(n):
+            t = start + k * 1.2
+            if horizontal:
+                sq("via3", t, (y1 + y2) / 2, 0.2)
+            else:
+                sq("via3", (x1 + x2) / 2, t, 0.2)
+
+
+def unit(c, upper, bp_x):
+    """One Cs unit in column c; its bottom plate leaves on a tab at the outer edge."""
+    x, y = c * PITCH, PITCH if upper else 0.0
+    plate(x, y, CS, CS)
+    ty = y + CS if upper else y - TAB
     box("m3", x - 0.14, ty, x + CS + 0.14, ty + TAB)
-    py = y + CS + 0.5 if tab_up else y - 0.5
-    sq("via2", pad_x, py, 0.2)
-    sq("m2", pad_x, py, 0.37)
-    box("m4", x + 0.3, y + 0.3, x + CS - 0.3, y + CS - 0.3)
-    vx, vy = via4_at
-    n = int((CS - 1.0 - 0.2) / 1.2) + 1
-    for i in range(n):
-        for j in range(n):
-            cx, cy = x + 0.6 + i * 1.2, y + 0.6 + j * 1.2
-            if abs(cx - vx) < 1.0 and abs(cy - vy) < 1.0:
-                continue    # no via3 under the via4 to met5
-            sq("via3", cx, cy, 0.2)
-    stack(vx, vy, "m4", "m5")
+    py = y + CS + 0.5 if upper else y - 0.5
+    sq("via2", bp_x, py, 0.2)
+    sq("m2", bp_x, py, 0.37)
     return py
 
 
-def dummy(x1, y1, x2, y2, tie_x, tie_y, tie_dir):
-    """Narrow dummy capm strip; both plates tied to VSS through a met3 tab at one end."""
-    box("capm", x1, y1, x2, y2)
-    box("m3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
-    # tab left of the strip's outer edge, holding the via3 (top plate) and via2 (to VSS)
-    tx = x1 - 0.14
-    box("m3", tx - 1.0, tie_y - 0.64, tx, tie_y + 0.64)
-    horiz = (x2 - x1) > (y2 - y1)
-    if horiz:
+def dummy_strip(x1, y1, x2, y2):
+    """Narrow dummy: capm, its met3 plate and a met4 strap joining the plates."""
+    plate(x1, y1, x2 - x1, y2 - y1)
+    if x2 - x1 > y2 - y1:
         cy = (y1 + y2) / 2
-        n = int((x2 - x1 - 1.0) / 1.2)
-        for i in range(n + 1):
-            sq("via3", x1 + 0.5 + i * 1.2, cy, 0.2)
-        box("m4", tx - 0.6, y1 + 0.16, x2 - 0.16, y2 - 0.16)
+        bar(x1 + 0.35, cy - 0.25, x2 - 0.35, cy + 0.25, [(x1, x2)])
     else:
         cx = (x1 + x2) / 2
-        n = int((y2 - y1 - 1.0) / 1.2)
-        for i in range(n + 1):
-            sq("via3", cx, y1 + 0.5 + i * 1.2, 0.2)
-        box("m4", tx - 0.6, y1 + 0.16, x2 - 0.16, y2 - 0.16)
-    sq("via3", tx - 0.4, tie_y, 0.2)
-    sq("via2", tx - 0.8 + 0.1, tie_y, 0.2)
-    box("m2", tie_x, tie_y - 0.24, tx - 0.5, tie_y + 0.24)
+        bar(cx - 0.25, y1 + 0.35, cx + 0.25, y2 - 0.35, [(y1, y2)])
 
 
 # ---------------------------------------------------------------- one half
 def half(side):
     n = NETS[side]
-    # Cs units of this side: (column, row, bottom-plate tab up?)
-    units = [(0, 0, True), (3, 0, True), (1, 1, False), (2, 1, False)]
-    strap_y = H + 1.15            # bottom-plate strap above the row-0 tabs
-    sum_y = H - 3.12              # top-plate strap over row 0 (met5)
-    for c, r, up in units:
-        x, y = c * PITCH, (1 - r) * PITCH
-        px = x + OFF
-        vy = sum_y if r == 0 else CS - 3.8
-        py = mim_unit(x, y, up, px, (px, vy))
-        if up:                    # row 0: up to the strap
-            box("m2", px - 0.185, py, px + 0.185, strap_y + 0.25)
-        else:                     # row 1: riser under the array
-            box("m2", px - 0.25, py - 0.185, px + 0.25, strap_y + 0.25)
-            box("m5", px - 0.8, vy - 0.8, px + 0.8, sum_y + 0.8)
-    box("m2", OFF - 0.25, strap_y - 0.25, 3 * PITCH + OFF + 0.25, strap_y + 0.25)
-    box("m5", OFF - 0.8, sum_y - 0.8, 3 * PITCH + OFF + 0.8, sum_y + 0.8)
+    track_x.clear()
 
-    # dummies: the top strip and the left strip (the N half draws bottom and right)
-    vss_x = LINE_X0 - LINE_W
-    dummy(-GAP - WD, DUM_Y, W + GAP + WD, DUM_Y + WD, vss_x, DUM_Y + WD / 2, "left")
-    dummy(-GAP - WD, 0, -GAP, H, vss_x, H - 0.7, "left")
+    # Cs units: columns 0 and 3 on the upper row, 1 and 2 on the lower (ABBA over BAAB).
+    # The N half is the mirror image, so each half puts its lower-row risers at its own x.
+    rx = OFF if side == "P" else CS - OFF
+    for c in (0, 3):
+        px = c * PITCH + OFF
+        py = unit(c, True, px)
+        box("m2", px - 0.185, py, px + 0.185, STRAP_Y + 0.25)
+    for c in (1, 2):
+        px = c * PITCH + rx
+        py = unit(c, False, px)
+        box("m2", px - 0.25, py - 0.185, px + 0.25, STRAP_Y + 0.25)
+    box("m2", OFF - 0.25, STRAP_Y - 0.25, 3 * PITCH + OFF + 0.25, STRAP_Y + 0.25)
 
-    # switches, left to right: S4, S2 (n, p), S1 (p, n), then S3 near the SUM exit
-    if side == "P":   # S4 nfet here, S4 pfet in the N half
-        xe4 = switch(1.0, 0.5, 0.5, 1, "n", True, "PH1", "VSS")
-    else:
-        xe4 = switch(1.0, 1.0, 0.35, 1, "p", True, "PH1B", "VDD")
-    xe2n = switch(5.0, 1.5, 0.5, 2, "n", True, "PH2", "VSS")
-    xe2p = switch(11.0, 3.0, 0.35, 2, "p", True, "PH2B", "VDD")
-    xe1p = switch(16.0, 2.5, 0.35, 12, "p", True, "PH1B", "VDD")
-    xe1n = switch(31.5, 2.5, 0.5, 4, "n", True, "PH1", "VSS")
-    x3 = 3 * PITCH + OFF - 1.05   # S3's drain region over the SUM exit
-    # S3 on PH1E: the summing-node switch opens first, at VCMI (the sampling instant)
-    xe3 = switch(x3, 0.5, 0.15, 1, "n", False, "PH1E", "VSS")
-    box("nwell", 10.0, YT - 3.4, 29.35, YT + 2.95)    # S2p and S1p share one well
-
-    # bus A (above): OUT over S4 and S2, IN over S1, VCMI over S3
-    box("m1", 1.0, YT + 1.1, xe2p, YT + 1.5)
-    box("m1", 16.0, YT + 1.1, xe1n, YT + 1.5)
-    box("m1", x3, YT + 1.1, xe3, YT + 1.5)
-    to_rail(6.4, YT + 1.3, "OUT")
-    to_rail(x3 + 0.3, YT + 1.3, "VCMI")
-    # bus B (below): BP under S2 and S1, SUM under S3, the other OUT under S4
-    box("m1", 5.0, YB, xe1n, YB + 0.4)
-    box("m1", x3, YB, xe3 + 0.3, YB + 0.4)
-    ox = LINE_X0 - LINES.index("OUT") * LINE_P - LINE_W / 2
-    box("m1", ox - 0.2, YB, xe4, YB + 0.4)
-    # bottom plates up to bus B, top plates up to S3's drain
-    bx = 20.0
-    box("m2", bx - 0.25, strap_y - 0.25, bx + 0.25, YB + 0.2)
-    stack(bx, YB + 0.2, "m1", "m2")
-    sx = 3 * PITCH + OFF
-    box("m5", sx - 0.8, sum_y, sx + 0.8, YB + 1.0)
+    # top plates: met4 only as the via3 straps, on the inner edges of the upper units and
+    # along the lower units, joined across the lower row's middle gap, through one corner
+    # and by the strap between the tabs and the dummy. Magic counts met4 over capm as
+    # plate-to-plate capacitance (84 aF/um2) that silicon does not have.
+    for c, xs in ((0, CS - 0.95), (3, 3 * PITCH + 0.35)):
+        bar(xs, PITCH + 0.35, xs + 0.6, H - 0.35, [(PITCH, H)])
+        box("m4", xs, H - 0.95, xs + 0.6, SUM_Y + 0.25)
+    bar(PITCH + 0.35, CS - 0.95, 2 * PITCH + CS - 0.35, CS - 0.35,
+        [(PITCH, PITCH + CS), (2 * PITCH, 2 * PITCH + CS)])
+    if side == "P":               # corner between columns 2 and 3
+        xg = 2 * PITCH + CS + GAP / 2
+        box("m4", 2 * PITCH + CS - 0.95, CS - 0.95, xg + 0.3, CS - 0.35)
+        box("m4", xg + 0.3, PITCH + 0.35, 3 * PITCH + 0.95, PITCH + 0.95)
+    else:                         # corner between columns 0 and 1
+        xg = CS + GAP / 2
+        box("m4", xg - 0.3, CS - 0.95, PITCH + 0.95, CS - 0.35)
+        box("m4", CS - 0.95, PITCH + 0.35, xg - 0.3, PITCH + 0.95)
+    box("m4", xg - 0.3, CS - 0.95, xg + 0.3, PITCH + 0.95)
+    sx = X3                       # the summing node rises to S3 on met5
+    box("m4", sx - 0.59, SUM_Y - 0.25, 3 * PITCH + 0.95, SUM_Y + 0.25)
+    stack(sx, SUM_Y, "m4", "m5")
+    box("m5", sx - 0.8, SUM_Y, sx + 0.8, YB + 0.2)
     stack(sx, YB + 0.2, "m1", "m5")
 
-    # rails and the vertical lines to the other half's rails
+    # dummies: the outer strip, tied to the VSS rail at its left end, and the side strips
+    # (drawn once), tied to it by met3 at this half's end
+    x1, x2 = -GAP - WD, W + GAP + WD
+    dummy_strip(x1, DUM_Y, x2, DUM_Y + WD)
+    box("m3", x1 - 1.14, DUM_Y - 0.14, x1 - 0.14, DUM_Y + WD + 0.14)
+    box("m4", x1 - 1.0, DUM_Y + 0.25, x1 + 0.35, DUM_Y + 0.75)
+    stack(x1 - 0.82, DUM_Y + 0.5, "m2", "m4")
+    wire("m2", x1 - 0.82, DUM_Y + 0.5, x1 - 0.82, rail_y("VSS"), 0.34)
+    stack(x1 - 0.82, rail_y("VSS"), "m2", "m3")
+    for xs in (-GAP - WD, W + GAP):
+        if side == "P":
+            dummy_strip(xs, 0.0, xs + WD, H)
+        box("m3", xs - 0.14, H + 0.14, xs + WD + 0.14, DUM_Y - 0.14)
+        box("m4", xs + 0.25, H - 0.6, xs + 0.75, H + 1.4)
+        sq("via3", xs + 0.5, H + 1.2, 0.2)
+
+    # switch row, left to right: S3 at the summing-node exit, S2, S1, Msw, the bootstrap, S4
+    _, xe3 = switch(X3, 0.5, 0.15, 1, "n", False, "PH1E", "VSS")
+    switch(5.5, 1.5, 0.5, 2, "n", True, "PH2", "VSS")
+    _, xe2p = switch(11.0, 3.0, 0.35, 2, "p", True, "PH2B", "VDD")
+    switch(16.0, 2.5, 0.35, 12, "p", True, "PH1B", "VDD")
+    switch(31.5, 2.5, 0.5, 4, "n", True, "PH1", "VSS")
+    _, xem = switch(39.5, 2.5, 0.15, 4, "n", True, "GATE", "VSS")
+    box("nwell", 10.0, YT - 3.4, 29.35, YT + 2.95)    # S2p and S1p share one well
+
+    # bootstrap: strips on one diffusion each, Cb in the column right of the array
+    offm_x.clear()
+    strip(45.7, 1.0, "n", ["VSS", "BOOTB", "IN", "BOOTB", "IN"], ["PH2", "GATE", "GATE", "PH1"], "VSS")
+    strip(53.0, 0.5, "n", ["PASSG", "BOOTB", "PASSG"], ["PH1", "GATE"], "VSS")
+    strip(58.2, 1.0, "n", ["GATE", "OFFM", "VSS"], ["VDD", "PH1B"], "VSS")
+    strip(64.2, 1.0, "p", ["VDD", "BOOTT", "GATE", "BOOTT"], ["GATE", "PASSG", "PASSG"], "BOOTT")
+    strip(71.7, 1.0, "p", ["PASSG", "VDD", "OFFM"], ["PH1", "PH1B"], "VDD")
+    box("m1", min(offm_x) - 0.145, YT + 1.1, max(offm_x) + 0.145, YT + 1.5)
+    label("m1", "OFFM" + side, (min(offm_x) + max(offm_x)) / 2, YT + 1.3)
+    plate(XC, YC, CB, CB)
+    bar(XC + 0.35, YC + CB - 0.95, XC + CB - 0.35, YC + CB - 0.35, [(XC, XC + CB)])
+    xb = XC + 1.7                 # bottom plate up to its track on met3
+    box("m3", xb - 0.25, YC + CB, xb + 0.25, TRACKS["BOOTB"] + 0.25)
+    stack(xb, TRACKS["BOOTB"], "m2", "m3")
+    track_x["BOOTB"].append(xb)
+    xt = XC + 3.7                 # top plate up on met4, down to its track
+    box("m4", xt - 0.3, YC + CB - 0.95, xt + 0.3, TRACKS["BOOTT"] + 0.25)
+    stack(xt, TRACKS["BOOTT"], "m2", "m4")
+    track_x["BOOTT"].append(xt)
+    for net, xs in track_x.items():
+        y = TRACKS[net]
+        box("m2", min(xs) - 0.185, y - 0.15, max(xs) + 0.185, y + 0.15)
+        label("m2", net + side, (min(xs) + max(xs)) / 2, y)
+
+    # S4: the nfet in the P half, the pfet in the N half, across the two outputs
+    if side == "P":
+        _, xe4 = switch(92.0, 0.5, 0.5, 1, "n", True, "PH1", "VSS")
+    else:
+        _, xe4 = switch(92.0, 1.0, 0.35, 1, "p", True, "PH1B", "VDD")
+
+    # bus A (above): VCMI over S3, OUT over S2 and S4, IN over S1, Msw and the bootstrap
+    box("m1", X3, YT + 1.1, xe3, YT + 1.5)
+    to_rail(X3 + 0.3, YT + 1.3, "VCMI")
+    box("m1", 5.5, YT + 1.1, xe2p, YT + 1.5)
+    to_rail(6.4, YT + 1.3, "OUT")
+    box("m1", 16.0, YT + 1.1, 50.6, YT + 1.5)
+    box("m1", 92.0, YT + 1.1, xe4, YT + 1.5)
+    to_rail(92.3, YT + 1.3, "OUT")
+    # bus B (below): SUM out to the left edge, BP under S2, S1 and Msw, the other
+    # output from S4 to its line
+    box("m1", XL, YB, xe3 + 0.3, YB + 0.4)
+    box("m1", 5.5, YB, xem, YB + 0.4)
+    lx = line_x(n["LINE"])
+    box("m1", 92.0, YB, lx + 0.2, YB + 0.4)
+    bx = 20.0
+    box("m2", bx - 0.25, STRAP_Y - 0.25, bx + 0.25, YB + 0.2)
+    stack(bx, YB + 0.2, "m1", "m2")
+    # input up to the outer edge, across the rails
+    ix = 22.0
+    stack(ix, YT + 1.3, "m1", "m2")
+    box("m2", ix - 0.2, YT + 1.3, ix + 0.2, TOP)
+
+    # rails; the lines down the right side join the two halves' rails
     for net in RAILS:
         y = rail_y(net)
         box("m3", XL, y - RAIL_W / 2, XR, y + RAIL_W / 2)
-    for k, net in enumerate(LINES):
-        x = LINE_X0 - k * LINE_P - LINE_W / 2
-        if net == "OUT":          # from S4's far side to the other half's OUT rail
-            y0 = YB + 0.2
-            stack(x, y0, "m1", "m2")
-        else:
-            y0 = rail_y(net)
-            stack(x, y0, "m2", "m3")
-        y1 = H - rail_y(net)
-        box("m2", x - LINE_W / 2, y1, x + LINE_W / 2, y0)
-        stack(x, y1, "m2", "m3")
-
-    # labels: this half's nets, and the shared ones once (on the P half)
-    label("m1", n["IN"], 20.0, YT + 1.3)
-    label("m1", n["OUT"], 3.0, YT + 1.3)
-    label("m1", n["BP"], 10.0, YB + 0.2)
-    label("m1", n["SUM"], x3 + 0.5, YB + 0.2)
+    stack(lx, YB + 0.2, "m1", "m2")
+    y1 = H - rail_y("OUT")        # the other half's OUT rail
+    box("m2", lx - LINE_W / 2, y1, lx + LINE_W / 2, YB + 0.2)
+    stack(lx, y1, "m2", "m3")
     if side == "P":
-        for net in ["VSS", "VDD", "VCMI", "PH1E", "PH1", "PH1B", "PH2", "PH2B"]:
-            label("m3", net, W / 2, rail_y(net))
+        for net in LINES[:-2]:
+            x, y0 = line_x(net), rail_y(net)
+            box("m2", x - LINE_W / 2, H - y0, x + LINE_W / 2, y0)
+            stack(x, y0, "m2", "m3")
+            stack(x, H - y0, "m2", "m3")
+
+    # pins on the boundary: rails and SUM at the left edge, IN at the outer edge
+    label("m1", n["SUM"], XL + 0.1, YB + 0.2)
+    label("m3", n["OUT"], XL + 0.1, rail_y("OUT"))
+    label("m2", n["IN"], ix, TOP - 0.1)
+    label("m1", n["BP"], 10.0, YB + 0.2)
+    if side == "P":
+        for net in RAILS:
+            if net != "OUT":
+                label("m3", net, XL + 0.1, rail_y(net))
 
 
 half("P")
-T = db.DCplxTrans(1, 180, False, W, H)
+T = db.DCplxTrans(1, 0, True, 0, H)     # mirror about the array's horizontal axis
 half("N")
 
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
@@ -328,4 +480,4 @@ path = os.path.normpath(os.path.join(out, "mosh_sampler.gds"))
 layout.write(path)
 bb = top.dbbox()
 print(f"mosh_sampler: {bb.width():.2f} x {bb.height():.2f} um, "
-      f"{bb.width() * bb.height():.0f} um2, written to {path}")
+      f"{bb.width() * bb.height():.0f} um2, from ({bb.left:.2f}, {bb.bottom:.2f}), written to {path}")

@@ -1,9 +1,4 @@
-"""Picture of the drawn sampling core for the docs.
-
-Run as `$PYTHON_EXE layout/plot_layout.py GDS PNG` (make layout-png): draws the metals,
-capm, poly and diffusion of build/gds/mosh_sampler.gds into a small PNG, with the kit's
-layer names and colours chosen here (no layer properties file is read).
-"""
+# Picture of a drawn cell for the docs: plot_layout.py GDS PNG (make layout-png)
 import sys
 import klayout.db as db
 import klayout.lay as lay

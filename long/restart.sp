@@ -55,7 +55,7 @@ xdut VDD 0 INP INN OUTP OUTN CLK IBIAS VCM mosh_top
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(SRCP) v(SRCN) v(xdut.cmc)
+save v(OUTP) v(OUTN) v(SRCP) v(SRCN) v(xdut.cmc) v(INP) v(xdut.xsamp.GATEP)
 let t_end = t_run + holds*5e-6
 tran 5n $&t_end 0 $&tmax
 * CPU time of the transient, for the record (doc/sine.md, doc/restart.md)
@@ -78,6 +78,12 @@ meas tran cmc_end find v(xdut.cmc) at=$&t_after
 meas tran ocm_start find vocm at=$&t_before
 meas tran ocm_end find vocm at=$&t_after
 let cmc_drift_mv = 1e3*(cmc_end - cmc_start)
+
+* the bootstrapped switch's gate drive as the stop starts and ends: with CLK stopped high the
+* boosted gate leaks at 125 C and Msw opens, leaving S1 to carry the input
+let boot_vgs = v(xdut.xsamp.GATEP) - v(INP)
+meas tran boot_vgs_start find boot_vgs at=$&t_before
+meas tran boot_vgs_end find boot_vgs at=$&t_after
 let ocm_drift_mv = 1e3*(ocm_end - ocm_start)
 
 * held error (output - input, differential) at the end of each hold: index 0 is the last
@@ -120,6 +126,8 @@ if cm_drift_mv < 1
   setplot $tranplot
   echo "cmc_drift_mv = $&cmc_drift_mv"
   echo "ocm_drift_mv = $&ocm_drift_mv"
+  echo "boot_vgs_start_v = $&boot_vgs_start"
+  echo "boot_vgs_end_v = $&boot_vgs_end"
 else
   echo "common-mode drift above 1 mV over the last warm-up period: no errors, no figure"
 end

@@ -70,6 +70,7 @@ def main():
               f"  {cm:13.5f}")
     print(f"prestop_err_mv = {before * 1e3:.5f}")
     print(f"steady_err_mv = {steady * 1e3:.5f}")
+    print(f"first_err_mv = {after[0] * 1e3:.5f}")
     print(f"first_dev_mv = {(after[0] - steady) * 1e3:.4f}")
     print(f"worst_dev_lsb = {np.max(np.abs(after - steady)) / LSB:.3f}")
     print(f"samples_to_valid = {samples_to_valid(after, steady)}")

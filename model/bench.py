@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""MOSH error model as a signoff command bench: block simulations, parameters, figures.
-
-  python3 model/bench.py model   SNDR of the test tone and the sampled noise (rows sndr, noise)
-  python3 model/bench.py agree   model against the 17-level transistor deck (row model_agreement)
-"""
+"""MOSH error model as a signoff command bench."""
 
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -25,10 +23,37 @@ NOISE_SEED = 20261224
 F_START = spectrum.SAMPLE_RATE / spectrum.SAMPLES
 
 
-def parameters(corner):
-    """Run the model's block simulations at this corner and read their parameters."""
-    track_log = simulate.run("model/decks/track.sp", corner)
-    level, ron, c_in, c_s = measure.track_sweep(track_log)
+def amplitude(environ=os.environ):
+    """The tone's differential peak: SIGNOFF_AMPLITUDE, or the specification's 0.6 V."""
+    text = environ.get("SIGNOFF_AMPLITUDE")
+    if text is None:
+        return AMPLITUDE
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"amplitude {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"amplitude {text!r} is not a positive number")
+    return value
+
+
+def check_span(peak, level):
+    """Both sides of a tone of this differential peak must stay inside the Ron table."""
+    low, high = terms.VCM - peak / 2, terms.VCM + peak / 2
+    if low < level[0] - 1e-9 or high > level[-1] + 1e-9:
+        raise ValueError(f"amplitude {peak:g} V swings each side over {low:.3f}-{high:.3f} V,"
+                         f" outside the Ron table's {level[0]:.3f}-{level[-1]:.3f} V")
+
+
+def parameters(corner, peak=None):
+    """Run the model's block simulations at this corner and read their parameters.
+
+    The switch comes first, so that a tone outside its table fails before the rest is run.
+    """
+    simulate.run("benches/ron.sp", corner, outputs=[measure.TRACK_FILE])
+    level, ron, c_in, c_s = measure.track_sweep(corner.folder / measure.TRACK_FILE)
+    if peak is not None:
+        check_span(peak, level)
 
     simulate.run("model/decks/ota_dc.sp", corner, outputs=["ota_dc.txt"])
     _, ota = measure.read_table(corner.folder / "ota_dc.txt", ["vout", "vin_ota"], least_rows=50)
@@ -99,13 +124,13 @@ def noise_figures(params):
     return total
 
 
-def tone(params, noise_rms):
+def tone(params, noise_rms, peak=AMPLITUDE):
     """The held record of the test tone, and its SNDR with and without noise."""
     n = np.arange(spectrum.SAMPLES)
     omega = 2 * np.pi * spectrum.tone_frequency()
     t = n / spectrum.SAMPLE_RATE
-    x = AMPLITUDE * np.sin(omega * t + PHASE)
-    dxdt = AMPLITUDE * omega * np.cos(omega * t + PHASE)
+    x = peak * np.sin(omega * t + PHASE)
+    dxdt = peak * omega * np.cos(omega * t + PHASE)
     held = terms.held_output(x, dxdt, params)
     distortion = spectrum.analyse(held, spectrum.CYCLES)
     noise = np.random.default_rng(NOISE_SEED).normal(0.0, noise_rms, held.size)
@@ -114,13 +139,15 @@ def tone(params, noise_rms):
 
 
 def run_model(corner):
-    params, figures = parameters(corner)
+    peak = amplitude()
+    params, figures = parameters(corner, peak)
     show_parameters(params, figures)
     noise_rms = noise_figures(params)
-    distortion, total, record = tone(params, noise_rms)
+    distortion, total, record = tone(params, noise_rms, peak)
     # the record for the datasheet's spectrum; nothing reads it back
     np.savetxt(corner.folder / "model_tone.txt", record, fmt="%.12e",
                header="time_s input_v held_v held_with_noise_v (model, this corner)")
+    print(f"amplitude_v = {peak:g}")
     for order in (2, 3, 5):
         print(f"hd{order}_dbc = {distortion.harmonics_dbc[order]:.2f}")
     print(f"sndr_distortion_db = {distortion.sndr_db:.2f}")
@@ -153,7 +180,10 @@ def run_agree(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["model", "agree"])
+    parser.add_argument("bench", choices=["model", "agree"],
+                        help="model: SNDR of the test tone and the sampled noise (rows sndr, noise), "
+                             "at the peak SIGNOFF_AMPLITUDE (0.6 V if unset); agree: the model "
+                             "against the 17-level transistor deck (row model_agreement)")
     args = parser.parse_args(argv)
     try:
         corner = simulate.Corner()

@@ -81,30 +81,73 @@ def printed_once(log, name):
     return values[0]
 
 
-def track_sweep(log, least_levels=5):
-    """Level a side, S1's Ron, the capacitance the source charges and Cs, from track.sp's log.
+TRACK_FILE = "ron_track.txt"
+TRACK_COLUMNS = ["tone_hz", "v_in", "v_bp", "v_sum", "i_in", "i_s3"]
 
-    Each level prints 'LEVEL = LEVEL' then ron, c_in and c_s.
+# a window must hold whole tone cycles to this fraction of a cycle
+WHOLE_CYCLES = 1e-3
+
+
+def phasor(time, values, freq):
+    """Complex amplitude of the tone: (2/N) sum x e^(-j w t) over N uniform samples of whole cycles."""
+    return 2 * np.mean(values * np.exp(-2j * np.pi * freq * time))
+
+
+def track_windows(time, columns, least_samples=8):
+    """Split the track table at its time gaps: one window a level, checked for whole tone cycles."""
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise MeasureError("track table: time not rising")
+    step = np.median(steps)
+    starts = np.concatenate(([0], np.nonzero(steps > 1.5 * step)[0] + 1, [time.size]))
+    windows = []
+    for first, end in zip(starts[:-1], starts[1:]):
+        span = slice(first, end)
+        count = end - first
+        if count < least_samples:
+            raise MeasureError(f"track table: a window of {count} samples")
+        if np.ptp(np.diff(time[span])) > 1e-6 * step:
+            raise MeasureError(f"track table: uneven samples in the window at {time[first]:.6g} s")
+        level = columns["level"][span]
+        if np.ptp(level) > 1e-9:
+            raise MeasureError(f"track table: the level moves in the window at {time[first]:.6g} s")
+        freq = columns["tone_hz"][first]
+        cycles = count * step * freq
+        if not freq > 0 or abs(cycles - round(cycles)) > WHOLE_CYCLES or round(cycles) < 1:
+            raise MeasureError(f"track table: {cycles:.4f} tone cycles in the window at {time[first]:.6g} s")
+        windows.append((level[0], freq, span))
+    return windows
+
+
+def track_sweep(path, least_levels=5):
+    """Level a side, Ron of the input switch, the capacitance the source charges and Cs.
+
+    From the tone in each track window (benches/ron.sp): Ron = Re(2 (V_in - V_bp) / (I_in + I_S3)),
+    the switch's own capacitance taking the difference of the two currents, half at each end;
+    Cs = Im(I_S3 / (V_bp - V_sum)) / w; C_track = Cs + Im((I_in - I_S3) / V_in) / w, what the
+    source charges with SUMx held, as it is by S3 at the signal's frequencies.
     """
-    block = re.compile(rf"^\s*({NUMBER})\s*=\s*({NUMBER})\s*\n\s*ron\s*=\s*(\S+)\s*\n"
-                       rf"\s*c_in\s*=\s*(\S+)\s*\n\s*c_s\s*=\s*(\S+)\s*$", re.MULTILINE)
+    time, columns = read_table(path, ["level", *TRACK_COLUMNS], least_rows=least_levels * 8)
     rows = []
-    for match in block.finditer(log):
-        try:
-            row = [float(group) for group in match.groups()[1:]]
-        except ValueError:
-            raise MeasureError(f"track sweep: not a number in {match.group(0)!r}") from None
-        rows.append(row)
-    if len(rows) < least_levels or len(rows) != len(printed(log, "ron")):
-        raise MeasureError(f"track sweep: {len(rows)} whole levels of {len(printed(log, 'ron'))}")
-    level, ron, c_in, c_s = np.array(rows).T
-    if not np.all(np.isfinite(np.array(rows))):
-        raise MeasureError("track sweep: a value is not finite")
+    for level, freq, span in track_windows(time, columns):
+        t = time[span]
+        v_in, v_bp, v_sum, i_in, i_s3 = (phasor(t, columns[name][span], freq)
+                                         for name in TRACK_COLUMNS[1:])
+        omega = 2 * np.pi * freq
+        if not abs(v_in) > 0 or not abs(v_bp - v_sum) > 0 or not abs(i_in + i_s3) > 0:
+            raise MeasureError(f"track table: no tone at {level:.4g} V")
+        c_s = (i_s3 / (v_bp - v_sum)).imag / omega
+        c_track = c_s + ((i_in - i_s3) / v_in).imag / omega
+        ron = (2 * (v_in - v_bp) / (i_in + i_s3)).real
+        rows.append([level, ron, c_track, c_s])
+    if len(rows) < least_levels:
+        raise MeasureError(f"track table: {len(rows)} levels, expected at least {least_levels}")
+    level, ron, c_track, c_s = np.array(rows).T
     if np.any(np.diff(level) <= 0):
-        raise MeasureError("track sweep: levels not rising")
-    if np.any(ron <= 0) or np.any(c_in <= 0) or np.any(c_s <= 0):
-        raise MeasureError("track sweep: a resistance or capacitance is not positive")
-    return level, ron, c_in, c_s
+        raise MeasureError("track table: levels not rising")
+    if np.any(ron <= 0) or np.any(c_s <= 0) or np.any(c_track < c_s):
+        raise MeasureError("track table: Ron or Cs not positive, or C_track below Cs")
+    return level, ron, c_track, c_s
 
 
 def loop_figures(freq, loop, ota):

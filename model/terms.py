@@ -92,14 +92,14 @@ def offset_term(params):
 
 
 def ron_at(level, params):
-    """S1's on-resistance at an input level a side, from the track sweep (track.sp)."""
+    """On-resistance of the input switch (S1 and Msw) at an input level a side, from the ron transient."""
     if np.any(level < params.ron_level[0]) or np.any(level > params.ron_level[-1]):
         raise ValueError("input level outside the S1 sweep")
     return np.interp(level, params.ron_level, params.ron)
 
 
 def track_capacitance_at(level, params):
-    """Cs + Cbp(v) at an input level a side, from the track sweep (track.sp).
+    """Cs + Cbp(v) at an input level a side, from the ron transient (benches/ron.sp).
 
     The switches' junctions at the bottom plate and the input vary with the level by about
     2 % of the whole, so the capacitance is taken at each level like Ron.

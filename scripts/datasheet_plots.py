@@ -8,7 +8,7 @@ signoff/mosh.toml`); the model bench's corner folders are FOLDER/spec/model/CORN
 script writes to doc/plots/:
 
   s1_ron.png          S1's on-resistance against input level a side at every corner
-                      (track.log of the model bench's track deck)
+                      (the ron table that the model bench's transient writes)
   hold_loop.png       loop gain and phase of the hold loop at every corner, crossover marked
                       (hold_loop.txt of the hold deck)
   model_spectrum.png  the model's held record of the test tone at one corner, noise included
@@ -65,12 +65,13 @@ def corner_folders(model_dir, names):
 
 
 def read_ron(folder):
-    log = folder / "track.log"
-    if not log.is_file():
-        raise PlotError(f"{log}: no such output")
-    level, ron, _, _ = measure.track_sweep(log.read_text())
+    table = folder / measure.TRACK_FILE
+    try:
+        level, ron, _, _ = measure.track_sweep(table)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
     if not (level[0] <= BAND[0] and level[-1] >= BAND[1]):
-        raise PlotError(f"{log}: levels {level[0]:g}-{level[-1]:g} V do not cover {BAND[0]}-{BAND[1]} V")
+        raise PlotError(f"{table}: levels {level[0]:g}-{level[-1]:g} V do not cover {BAND[0]}-{BAND[1]} V")
     return level, ron
 
 
@@ -264,7 +265,7 @@ def main(argv):
         if "s1_ron" in data:
             images["s1_ron.png"] = plot_ron(
                 plt, data["s1_ron"], labels,
-                ("MOSH S1 on-resistance in track, extracted sampler (model bench, track deck)", run_name))
+                ("MOSH S1 on-resistance in track, extracted sampler (model bench, ron transient)", run_name))
         if "hold_loop" in data:
             images["hold_loop.png"] = plot_loop(
                 plt, data["hold_loop"], labels,

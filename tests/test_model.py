@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import simulate  # noqa: E402
@@ -422,57 +423,160 @@ def test_read_table_missing_file(tmp_path):
         measure.read_table(tmp_path / "absent.txt", ["loop_re"])
 
 
-TRACK_LEVELS = [0.550 + 0.025 * k for k in range(8)]
+# the ron bench's track table: a pi network of known parts at each level
+
+TONE_HZ, TONE_V = 10e6, 20e-3
+CYCLES, POINTS = 5, 50
+C_EDGE = 60e-15                 # switch capacitance at each end
+R_S3 = 5e3
 
 
-def track_blocks(levels=TRACK_LEVELS):
-    """One block of track.sp's log a level, as ngspice prints it."""
-    return [("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
-             "No. of Data Rows : 1\n"
-             f"{level:.3f} = {level:.10e}\n"
-             f"ron = {ron_curve(level):.10e}\n"
-             f"c_in = {3.2e-12 + 1e-14 * k:.10e}\n"
-             f"c_s = {3e-12:.10e}\n") for k, level in enumerate(levels)]
+def track_window(level, ron, c_s, start):
+    """One window of the table: INP = level + tone, Ron to BPP, C_EDGE at both ends, Cs and S3 to VCMI."""
+    omega = 2 * math.pi * TONE_HZ
+    time = start + np.arange(CYCLES * POINTS) / (TONE_HZ * POINTS)
+    y_s = 1 / (R_S3 + 1 / (1j * omega * c_s))
+    v_in = TONE_V + 0j
+    v_bp = v_in / (1 + ron * (1j * omega * C_EDGE + y_s))
+    i_s3 = v_bp * y_s
+    i_in = (v_in - v_bp) / ron + 1j * omega * C_EDGE * v_in
+    wave = {name: (phasor * np.exp(1j * omega * time)).real
+            for name, phasor in (("v_in", v_in), ("v_bp", v_bp), ("v_sum", i_s3 * R_S3),
+                                 ("i_in", i_in), ("i_s3", i_s3))}
+    wave["v_in"] += level
+    wave["v_bp"] += level
+    wave["v_sum"] += 0.45
+    return time, wave
 
 
-def test_track_sweep():
-    level, ron, c_in, c_s = measure.track_sweep("".join(track_blocks()))
-    assert list(level) == pytest.approx(TRACK_LEVELS, rel=1e-12, abs=0)
-    assert list(ron) == pytest.approx([ron_curve(v) for v in TRACK_LEVELS], rel=1e-9, abs=0)
-    assert c_in[-1] == pytest.approx(3.27e-12, rel=1e-9, abs=0)
-    assert list(c_s) == [3e-12] * 8
+TRACK_NAMES = ["level", "tone_hz", "v_in", "v_bp", "v_sum", "i_in", "i_s3"]
+TRACK_LEVELS = np.round(0.45 + 0.025 * np.arange(37), 6)
 
 
-def garbled(blocks):
-    blocks[3] = blocks[3].replace("c_s = 3.0000000000e-12", "c_s = 3.00000x0000e-12")
-    return blocks
+def track_ron(level):
+    return 60 + 400 * (level - 0.9) ** 2
 
 
-def no_level_line(blocks):
-    blocks[3] = re.sub(r"^0\.625 = .*\n", "", blocks[3], flags=re.MULTILINE)
-    return blocks
+def track_cs(level):
+    return 3.4e-12 + 0.1e-12 * (level - 0.9)
 
 
-def falling(blocks):
-    blocks[2], blocks[5] = blocks[5], blocks[2]
-    return blocks
+def track_table(path, levels=TRACK_LEVELS, change=None):
+    """The table as wrdata writes it; change(column name, level index, values) may spoil it."""
+    rows = []
+    for k, level in enumerate(levels):
+        time, wave = track_window(level, track_ron(level), track_cs(level), (k + 2) * 2e-6 - 0.51e-6)
+        columns = {"level": np.full(time.size, level), "tone_hz": np.full(time.size, TONE_HZ), **wave}
+        if change:
+            for name in TRACK_NAMES:
+                columns[name] = change(name, k, columns[name])
+        rows.append(np.column_stack([time] + [columns[name] for name in TRACK_NAMES]))
+    table = np.vstack(rows)
+    lines = [" time " + " ".join(TRACK_NAMES)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def negative_ron(blocks):
-    blocks[4] = re.sub(r"^ron = ", "ron = -", blocks[4], flags=re.MULTILINE)
-    return blocks
+def test_track_sweep_of_a_known_network(tmp_path):
+    level, ron, c_track, c_s = measure.track_sweep(track_table(tmp_path / "ron_track.txt"))
+    assert list(level) == pytest.approx(list(TRACK_LEVELS), abs=1e-12)
+    assert list(ron) == pytest.approx(list(track_ron(level)), rel=1e-4, abs=0)
+    assert list(c_s) == pytest.approx(list(track_cs(level)), rel=1e-6, abs=0)
+    # the end at BPP charges up to 1.5 % less than its own value, behind Ron
+    assert list(c_track) == pytest.approx(list(track_cs(level) + 2 * C_EDGE), rel=5e-4, abs=0)
 
 
-@pytest.mark.parametrize("damage, message", [
-    (garbled, "not a number"),
-    (no_level_line, "7 whole levels of 8"),
-    (falling, "not rising"),
-    (negative_ron, "not positive"),
-    (lambda blocks: blocks[:4], "4 whole levels"),
+def test_track_sweep_sees_a_factor_of_two(tmp_path):
+    """Currents read at half their value: every figure moves far beyond the tolerance above."""
+    half = track_table(tmp_path / "ron_track.txt",
+                       change=lambda name, k, values: values / 2 if name.startswith("i_") else values)
+    level, ron, c_track, c_s = measure.track_sweep(half)
+    assert list(ron) == pytest.approx(list(2 * track_ron(level)), rel=1e-4, abs=0)
+    assert list(c_s) == pytest.approx(list(track_cs(level) / 2), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("column", ["i_s3", "i_in", "v_bp"])
+def test_track_sweep_refuses_a_swapped_sign(tmp_path, column):
+    def swap(name, k, values):
+        if name != column:
+            return values
+        dc = 0.0 if name.startswith("i_") else TRACK_LEVELS[k]
+        return 2 * dc - values
+    with pytest.raises(measure.MeasureError, match="not positive|below Cs"):
+        measure.track_sweep(track_table(tmp_path / "ron_track.txt", change=swap))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(" i_s3", " i_s4"), "no column i_s3"),
+    (lambda text: text.replace(text.splitlines()[300].split()[3], "0.9x", 1), "not a number"),
+    (lambda text: "\n".join(text.splitlines()[:-90]) + "\n", "tone cycles"),
+    (lambda text: "\n".join(text.splitlines()[:1 + 4 * 250]) + "\n", "4 levels, expected at least 30"),
+    (lambda text: "", "empty"),
 ])
-def test_track_sweep_refuses(damage, message):
+def test_track_sweep_refuses_a_garbled_table(tmp_path, edit, message):
+    path = track_table(tmp_path / "ron_track.txt")
+    path.write_text(edit(path.read_text()))
     with pytest.raises(measure.MeasureError, match=message):
-        measure.track_sweep("".join(damage(track_blocks())))
+        measure.track_sweep(path, least_levels=30)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda name, k, values: values + (1e-3 * np.arange(values.size) / values.size
+                                       if name == "level" and k == 5 else 0), "level moves"),
+    (lambda name, k, values: (TRACK_LEVELS[36 - k] + 0 * values) if name == "level" else values,
+     "not rising"),
+    (lambda name, k, values: values * 1.1 if name == "tone_hz" else values, "tone cycles"),
+    (lambda name, k, values: 0 * values + (TRACK_LEVELS[k] if name in ("level", "v_in", "v_bp") else 0)
+     if name != "tone_hz" and name != "v_sum" else values, "no tone"),
+])
+def test_track_sweep_refuses_a_wrong_window(tmp_path, change, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.track_sweep(track_table(tmp_path / "ron_track.txt", change=change))
+
+
+def test_track_sweep_missing_table(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such output"):
+        measure.track_sweep(tmp_path / "ron_track.txt")
+
+
+# the ron bench's post script
+
+AC_TABLE = (" s2_level ron_s2 ron_s4\n"
+            + "".join(f" {0.6 + 0.05 * k:.12e} {1500 + 100 * k:.12e} {22000:.12e}\n" for k in range(13)))
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "model" / "ron.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_ron_post(tmp_path):
+    track_table(tmp_path / "ron_track.txt")
+    write(tmp_path / "ron_ac.txt", AC_TABLE)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    band = TRACK_LEVELS[(TRACK_LEVELS >= 0.6) & (TRACK_LEVELS <= 1.2)]
+    assert int(figures["ron_points"]) == 25
+    assert float(figures["ron_mean_ohm"]) == pytest.approx(np.mean(track_ron(band)), rel=1e-4)
+    assert float(figures["ron_max_ohm"]) == pytest.approx(60 + 400 * 0.09, rel=1e-4)
+    assert float(figures["ron_var_ohm"]) == pytest.approx(400 * 0.09, rel=1e-3)
+    assert float(figures["ron_s2_ohm"]) == pytest.approx(1500 + 600, rel=1e-6)
+    assert float(figures["ron_s2_max_ohm"]) == pytest.approx(1500 + 1200, rel=1e-6)
+    assert float(figures["ron_s4_ohm"]) == pytest.approx(22000, rel=1e-6)
+    assert "level 0.450 V: Ron" in done.stdout
+
+
+@pytest.mark.parametrize("missing", ["ron_track.txt", "ron_ac.txt"])
+def test_ron_post_without_a_table(tmp_path, missing):
+    track_table(tmp_path / "ron_track.txt")
+    write(tmp_path / "ron_ac.txt", AC_TABLE)
+    (tmp_path / missing).unlink()
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert not re.search(r"^\s*\w+ = \S+\s*$", done.stdout, re.MULTILINE)
+    assert "no figure" in done.stderr
 
 
 LOG = "vocm = 9.0550995996e-01\nsat_margin_mv = 7.4505717800e+01\nheld_uv[0] = -1.25e+01\n"
@@ -622,3 +726,27 @@ def test_bench_without_signoff():
     assert done.returncode != 0
     assert not re.search(r"^\s*\w+ = \S+\s*$", done.stdout, re.MULTILINE)
     assert "no figure" in done.stderr
+
+
+# the tone's amplitude
+
+@pytest.mark.parametrize("environ, value", [({}, 0.6), ({"SIGNOFF_AMPLITUDE": "0.7"}, 0.7)])
+def test_amplitude(environ, value):
+    assert bench.amplitude(environ) == value
+
+
+@pytest.mark.parametrize("text", ["", "0.7V", "-0.6", "0", "nan", "inf"])
+def test_amplitude_refuses(text):
+    with pytest.raises(ValueError, match="amplitude"):
+        bench.amplitude({"SIGNOFF_AMPLITUDE": text})
+
+
+def test_amplitude_inside_the_ron_table():
+    bench.check_span(0.9, TRACK_LEVELS)
+    bench.check_span(0.6, TRACK_LEVELS)
+
+
+@pytest.mark.parametrize("peak", [0.91, 1.0])
+def test_amplitude_outside_the_ron_table(peak):
+    with pytest.raises(ValueError, match="outside the Ron table"):
+        bench.check_span(peak, TRACK_LEVELS)

@@ -86,6 +86,36 @@ Pins in the order of the subcircuit mosh_top:
 | IBIAS | in | 1.0 uA | bias current, flowing into the pin from the supply side |
 | VCM | in | 0.9 V | common-mode reference of input and output; loaded by the VCMI divider and Cs's switched charge, 1.04 uA at tt (supply bench) |
 
+## Block ports
+
+Each block is one subcircuit under cells/, with its ports in the order below. The
+levels are those of normal operation.
+
+| Block | Port | Direction | Level and use |
+|---|---|---|---|
+| mosh_sampler | INP, INN | in | input a side, 0.6-1.2 V, through the 1 kOhm source |
+| | SUMP, SUMN | inout | top plates of Cs, at VCMI in track; SUMP to the OTA's INN, SUMN to its INP |
+| | OUTP, OUTN | inout | OTA outputs; the bottom plates flip onto them in hold, S4 shorts them in track |
+| | VCMI | in | the OTA's input common mode, 0.42-0.52 V, from mosh_bias |
+| | PH1, PH1B | in | track phase and its complement: S1, S4, the bootstrap's release |
+| | PH1E | in | early track phase: S3, falls first (the sampling instant) |
+| | PH2, PH2B | in | hold phase and its complement: S2, the boot capacitor's bottom plate to VSS |
+| | VDD, VSS | supply | also the switch bodies; no static current |
+| mosh_clkgen | CLK | in | 200 kHz, 50 %, high in track, from a kit inverter in the benches |
+| | PH1, PH1B | out | track phase and its inverse, each made from the other's own true phase |
+| | PH1E | out | early track phase, tapped ahead of PH1 in the same chain: falls first and rises first |
+| | PH2, PH2B | out | hold phase and its inverse |
+| | VDD, VSS | supply | static CMOS, no static current |
+| mosh_ota | INP, INN, OUTP, OUTN | in, out | folded cascode, V(OUTP) - V(OUTN) = +A (V(INP) - V(INN)) |
+| | CMC | in | control gate of the common-mode loop, from mosh_cmfb |
+| | VBP, VBPC, VBNC, VBN | in | bias lines from mosh_bias |
+| mosh_cmfb | OUTP, OUTN, CMC | in, out | Cc from each output to CMC |
+| | VCM, VBCM | in | Cr is recharged between them in hold |
+| | PH1, PH1B, PH2, PH2B | in | phases |
+| mosh_bias | IBIAS, VCM | in | 1 uA reference; 0.9 V reference |
+| | VBP, VBPC, VBNC, VBN, VBCM, VCMI | out | OTA bias lines, the CMC replica and the OTA's input common mode |
+| mosh_top | VDD VSS INP INN OUTP OUTN CLK IBIAS VCM | | the five blocks wired (Signal interface above) |
+
 ## Operating conditions
 
 | Quantity | Min | Typ | Max | Unit | Note |

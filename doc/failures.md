@@ -176,3 +176,28 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
   The model bench on 9816f1b then read 94.09 dB at tt, 70.79 dB at ss_cold and 86.33 dB at
   ss_hot without noise, within 0.5 dB of the transistors at all three.
 
+
+## S3's gate broke the antenna rule
+- Block: mosh_sampler layout. Seen: Magic's antennacheck on the drawn core (b3f895c) gave the
+  N-side S3 gate an effective ratio of 2379 against 400 (metal3 sidewall).
+- Cause: the two 105 um PH1E rails on met3 ended on the 0.15 um2 gate of S3; signoff does not
+  check antennas, so nothing had run the rule.
+- Fix: each S3 gate reaches PH1E through a met4 hop just before the gate. With via2 and via3
+  stacked on the met3 island the check still read 739 at met2, so the two vias stand apart.
+  `make antenna` then read 0 violations over 88 devices; make test runs it.
+
+## Magic counted met4 over the MIM plates as capacitance
+- Block: mosh_sampler layout. Seen: Cs extracted at 3133.7 fF a side for 3005.9 fF of MIM
+  (core_caps.py on b3f895c), 127.7 fF of it from SUMx to BPx.
+- Cause: capm lies on its own plane in Magic's technology file, so met4 over capm over met3
+  is extracted at 84 aF/um2 although in silicon the capm plate ends that field.
+- Fix: met4 over each top plate only as a 0.6 um bar over its via3 row. Cs then read
+  3019.5 fF, 13.5 fF of it wiring.
+
+## Each side's summing-node strap crossed the other side's plates
+- Block: mosh_sampler layout. Seen: 40.0 fF from SUMP to SUMN, beta 0.911 extracted against
+  0.934 on the schematic (loop bench at tt).
+- Cause: the met5 straps and risers of each side ran over the other side's top plates.
+- Fix: the N half mirrored about the horizontal axis, each side's straps over its own units
+  and in the band between the tabs and the dummy. SUMP to SUMN read 1.5 fF and beta 0.928
+  (loop bench at tt, extracted core).

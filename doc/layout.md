@@ -2,91 +2,180 @@
 
 The sampling network, cell mosh_sampler, is drawn by a short klayout.db script,
 layout/mosh_sampler.py, with a handful of drawing functions for this core's own devices and
-wires. `make layout` writes build/gds/mosh_sampler.gds (never committed);
+wires. `make layout` writes build/gds/mosh_sampler.gds (never committed) and
 `make layout-png` draws doc/plots/mosh_sampler_layout.png from it with layout/plot_layout.py.
 Every transistor row of signoff/mosh.toml simulates this core's extraction (parasitics "c",
-capacitance only); the OTA, CMFB, bias and clock generator stay schematic with wire loads.
+capacitance only). The OTA, CMFB, bias and clock generator stay schematic with wire loads.
 
 ![layout](plots/mosh_sampler_layout.png)
 
 ## Floorplan
 
-- Outline 104.92 x 82.52 um, 8658 um2 (printed by `make layout`), inside the 130 x 100 um
-  that the core may take.
+The core is 112.85 x 82.52 um, 9312 um2 (printed by `make layout`; the drawing before the
+bootstrapped switch was 104.92 x 82.52 um). Coordinates below are in um, with the origin at
+the lower-left capm corner of the array, so the cell spans x = -4.00 to 108.85 and
+y = -21.30 to 61.22.
+
+The P half is drawn above the array and the N half is its mirror image about the array's
+horizontal axis (y = 19.96). ABBA over BAAB maps every A unit onto a B unit under that
+mirror, so both sides see the same wiring, and both summing-node exits and both S3 end up
+on the left edge, where the OTA will sit. Where two wires of the halves would fall on one
+another under the mirror (the bottom-plate risers under the array, the corner link of the top
+plates, the output lines), the N half takes its own x.
+
 - Cs: eight 19.22 um MIM units (cap_mim_m3_1, 750 fF each with its perimeter) in two rows of
-  four, P and N in ABBA over BAAB order, so that each side's four units share the array's
-  centroid and a linear gradient of oxide thickness in x or y moves both sides alike.
-  Units on different bottom plates stand 1.48 um apart (capm.2b with capm.3).
-- Dummies: four separate narrow capm strips round the array, 0.84 um or more apart so that
-  Magic does not merge them into one non-rectangular MIM (capm.7), each with both plates
-  tied to VSS so that LVS drops it.
-- Top plates (c0, met4 through via3) are the summing nodes SUMx, joined on met5; bottom
-  plates (met3) are BPx, joined on met2. Each unit's bottom plate leaves the array on a met3
-  tab at its outer edge.
-- Switches: P side's S4, S2, S1 and S3 in a row above the array, N side's below; the N half is
-  the P half turned 180 degrees about the array's centre, which maps each A unit onto a B unit,
-  so both sides see the same wiring. S3 sits over the SUMx exit, so the summing-node wire from
-  the plates to S3 is one short met5 riser, the same on both sides.
-- Each switch has its body tap bar beside its diffusion, about 2 um above the
-  diffusion's top edge, so no point of a switch lies more than 5 um from its tap, well inside
-  the kit's latch-up distance.
-- Supplies, VCMI, OUTx and the five phases run on met3 rails above the P switches and below the
-  N switches, joined by met2 lines down the core's sides; every port is labelled on metal in
-  the top cell.
+  four at a 20.70 um pitch, x = 0 to 81.32, y = 0 to 39.92. Each side's four units share the
+  array's centroid, so a linear gradient of oxide thickness moves both sides alike. Units on
+  different bottom plates stand 1.48 um apart (capm.2b with capm.3).
+- Bottom plates (BPx, met3) leave the array on a met3 tab at the unit's outer edge and are
+  joined on a met2 strap just outside the tabs; the lower-row units of a side reach it on a
+  met2 riser under the array.
+- Top plates (SUMx): met4 is drawn only as the strap that each unit's row of via3 needs, a
+  0.6 um bar along one inner edge of the unit. The two lower units of a side are joined by
+  their bar across the gap between them, one lower unit reaches its diagonal neighbour
+  through the corner between them (columns 2 and 3 for P, 0 and 1 for N), and the two upper
+  units are joined by a met4 strap in the band between the tabs and the dummy (y = 41.37 to
+  41.87 for P). No SUMx wire crosses a plate of the other side. The strap rises on met5 over
+  the dummy to S3 at the left end of the switch row.
+- Dummies: a 1 um capm strip outside each row of tabs and one down each side of the array,
+  four separate rectangles 0.84 um or more apart so that Magic does not merge them into one
+  non-rectangular MIM (capm.7). Both plates of each strip are tied to VSS, so LVS drops them.
+  The outer strips reach the VSS rail on met2 at their left end; the side strips join them on
+  met3.
+- Switch row (P half: diffusion tops at y = 48.62, lower met1 bus at y = 44.72 to 45.12), left
+  to right: S3 at x = 0, S2 (nfet at 5.5, pfet at 11.0), S1 (pfet 16.0 to 28.0, nfet 31.5 to
+  36.5), Msw (39.5 to 43.1), the bootstrap devices (45.7 to 73.65) and S4 (92.0; the nfet in
+  the P half, the pfet in the N half). The upper met1 bus carries VCMI over S3, OUTx over S2
+  and S4 and INx over S1, Msw and the bootstrap; the lower one carries SUMx from S3 to the
+  left edge, BPx under S2, S1 and Msw, and the other output from S4 to its line.
+- Bootstrap: the nine small devices of a side sit on five diffusions (minimum length,
+  0.9 um source and drain regions). Their internal nets GATEx, PASSGx, BOOTTx and BOOTBx run
+  on four met2 tracks below the row (y = 44.97 to 46.62 for P), each terminal falling to its
+  track on met1; supply and clock terminals rise to their rails on met2. The charger and the
+  pass PMOS share one n-well on BOOTTx with its own n tap; the pull-up PMOS has its own well
+  on VDD. Cb (14 x 14 um) stands in the column right of the array (x = 85.28 to 99.28,
+  y = 30.12 to 44.12 for P) with met4 only as the via3 strap along its upper edge; its bottom
+  plate rises to the BOOTBx track on met3 and its top plate to the BOOTTx track on met4.
+- Rails: met3, 0.6 um wide at a 1.1 um pitch above the P row (y = 51.82 to 61.22) and below
+  the N row, from the left edge to the right edge. From the row outward: VDD, VCMI, VSS,
+  PH1E, PH1, PH1B, PH2, PH2B, OUTx. VCMI lies between VDD and VSS and a VSS rail separates it
+  from PH1E; the output rail is the farthest from the summing node.
+- Lines: met2 lines down the right edge (x = 100.30 to 108.40, the same order) join the two
+  halves' rails; the last two carry each S4's far terminal to the other half's output rail.
+  The ring of rails is open on the left.
+- Taps: every device has its body tap bar 1.95 um above its diffusion, so no point of a
+  device lies more than 5 um from its tap, well inside the kit's latch-up distance.
 
-## Checks (signoff/core.toml)
+The S3 gates reach their PH1E rail through met4 (a met3 island with via2 at one end and via3
+at the other, then met4 up to the rail). While met3 is etched, each S3 gate then carries only
+its own strap, not the two 113 um PH1E rails. The via2 and via3 of the island are kept apart
+because Magic's antennacheck follows a stacked pair straight through and would count the
+whole net at met2.
 
-`signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck (both zero
-errors), LVS in netgen (match), the extraction, and one row on the core alone: S1's mean
-on-resistance from benches/ron.sp on the extracted sampler (core_s1_ron_mean). The figures of
-the last whole run are in the README's table of results. The planted layout fault
-layout_s1p_fingers (tests/cases/faults/layout_s1p_fingers.patch: S1's PMOS drawn with 10
-fingers instead of 12) fails lvs there.
+## Pins
 
-## Capacitance at SUMx and BPx
+Every port is labelled on metal in the top cell, at the cell's boundary. The outputs, the
+summing nodes, VCMI, the clocks and the supplies leave on the left edge, the side that faces
+the OTA. The rails also reach the right edge, and the N half's rails repeat the P half's at
+mirrored heights (from VDD at y = -12.20 down to PH2B at -19.90).
+
+| Port | Layer | Edge | Position (x, y) |
+|---|---|---|---|
+| SUMP | met1, 0.4 um | left | (-4.00, 44.92) |
+| SUMN | met1, 0.4 um | left | (-4.00, -5.00) |
+| OUTP | met3, 0.6 um | left | (-4.00, 60.92) |
+| OUTN | met3, 0.6 um | left | (-4.00, -21.00) |
+| VDD | met3, 0.6 um | left | (-4.00, 52.12) |
+| VCMI | met3, 0.6 um | left | (-4.00, 53.22) |
+| VSS | met3, 0.6 um | left | (-4.00, 54.32) |
+| PH1E | met3, 0.6 um | left | (-4.00, 55.42) |
+| PH1 | met3, 0.6 um | left | (-4.00, 56.52) |
+| PH1B | met3, 0.6 um | left | (-4.00, 57.62) |
+| PH2 | met3, 0.6 um | left | (-4.00, 58.72) |
+| PH2B | met3, 0.6 um | left | (-4.00, 59.82) |
+| INP | met2, 0.4 um | top | (22.00, 61.22) |
+| INN | met2, 0.4 um | bottom | (22.00, -21.30) |
+
+The internal nets BPP, BPN (met1), GATEP, GATEN, BOOTTP, BOOTTN, BOOTBP, BOOTBN, PASSGP and
+PASSGN (met2) are labelled too, so benches can probe them in the extraction, where Magic
+writes them in lower case (bpp, gatep).
+
+## Checks
+
+All figures in this document come from runs on 2026-12-24 on main at b3f895c with the
+uncommitted drawing described here (and the schematic with the bootstrapped switch).
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex,faults` | zero errors |
+| LVS in netgen | same run | circuits match uniquely |
+| Extraction | same run, and `signoff extract signoff/core.toml mosh_sampler` | written |
+| Planted layout fault layout_s1p_fingers (S1's PMOS drawn with 10 fingers instead of 12) | same run | fails lvs, as it must |
+| Antenna, Magic's antennacheck after `extract all` | `make antenna` | 88 devices extracted, every transistor gate checked, 0 violations |
+
+The drawing before this one gave one antenna violation at the N-side S3 gate, an effective
+ratio of 2379 against 400 on met3. `make antenna` (layout/antenna.py) runs Magic on every
+drawn cell named in DRAWN, and fails on a violation, on a missing GDS, and on Magic output
+without its summary or without an extracted device.
+
+The faults that patch the drawing were each applied to a scratch copy of the tree with
+`patch -p1` and checked there. s1p_one_finger, summing_switch_last, summing_switch_late and
+boot_plate_on_vss pass DRC, LVS and the antenna check, as they must, since each changes the
+schematic and the drawing alike.
+
+## Capacitance at SUMx, BPx and the bootstrap
 
 From `signoff extract signoff/core.toml mosh_sampler`, then `python3 layout/core_caps.py`
-(extracted layout, typical MIM values for the units):
+(extracted layout, typical MIM values for the units). The earlier column is the drawing of
+b3f895c, as recorded before this change.
 
-| Per side | P | N |
+| Per side (P and N read the same) | b3f895c | now |
 |---|---|---|
 | MIM units (4 x 19.22 um) | 3005.9 fF | 3005.9 fF |
-| plate-to-plate wiring in parallel with them | 127.7 fF | 127.7 fF |
-| Cs | 3133.7 fF | 3133.7 fF |
-| wiring at SUMx besides Cs | 52.9 fF | 52.9 fF |
-| of which to the other SUMx | 40.0 fF | 40.0 fF |
-| of which to VSS | 11.4 fF | 11.4 fF |
-| wiring at BPx besides Cs | 76.6 fF | 76.6 fF |
-| of which to VSS / the other BPx / INx | 44.5 / 24.0 / 3.5 fF | 44.5 / 24.0 / 3.5 fF |
-| C_same, SUMx to its own OUTx | none extracted | none extracted |
+| plate-to-plate wiring in parallel with them | 127.7 fF | 13.5 fF |
+| Cs | 3133.7 fF | 3019.5 fF |
+| wiring at SUMx besides Cs | 52.9 fF | 17.4 fF |
+| of which to the other SUMx | 40.0 fF | 1.5 fF |
+| of which to VSS | 11.4 fF | 13.1 fF |
+| wiring at BPx besides Cs | 76.6 fF | 79.5 fF |
+| of which to VSS / the other BPx / INx | 44.5 / 24.0 / 3.5 fF | 44.4 / 24.0 / 4.7 fF |
+| C_same, SUMx to its own OUTx | none extracted | 0.013 fF |
 | C_cross, SUMx to the other OUTx | none extracted | none extracted |
-| gain term -(C_same - C_cross)/Cs | 0 | 0 |
-| C_xbp, SUMx to the other BPx (sampled like Cs, no gain term) | 1.398 fF | 1.398 fF |
+| gain term -(C_same - C_cross)/Cs | 0 | -0.0004 % |
+| C_xbp, SUMx to the other BPx (sampled like Cs, no gain term) | 1.398 fF | 2.590 fF |
+| PH1E to VCMI | 28.4 fF | 0.61 fF |
+| Cb (14 x 14 um) | | 401.2 fF |
+| wiring at GATEx / BOOTTx / BOOTBx / PASSGx | | 9.4 / 11.5 / 14.8 / 5.7 fF |
 
-The 40 fF from SUMP to SUMN comes from each side's met5 strap and risers crossing the other
-side's met4 top plates. It is symmetric and differential only: it adds about 2 x 40 fF to the
-capacitance that each SUMx sees against the other in hold, which lowers beta by about 2 %
-(below) and so raises the 1/(A beta) gain term from 0.0174 % to 0.0178 %. It is left as drawn;
-routes that keep each strap over its own side's plates were not tried.
+Magic puts capm on its own plane, so met4 over capm over met3 is extracted at 84 aF/um2
+although capm, tied to met4, ends the field in silicon. With met4 over the whole top plate
+that added 31.3 fF a unit. The via3 straps leave about 0.9 fF a unit of that error
+(0.6 x 18.5 um of met4 at 84 aF/um2); the rest of the 13.5 fF comes from each side's
+top-plate wiring over its own bottom-plate wiring, which is real and in parallel with Cs. Cs
+now reads 3019.5 fF against 3005.9 fF of MIM.
 
-SUMx sees no wire of either output (the extraction lists no coupling from SUMx to OUTP or
-OUTN) and next to none of the phase rails (the largest is 0.03 fF, to PH1E), so the direct
-SUMx-to-OUTx gain term of the design review's RV-8 is zero on this drawing. The 1.4 fF from
-each SUMx to the other side's bottom plate, where the two sides' wires meet in the common-
-centroid array, is not such a term: that plate is on the other input in track and on the
-other output in hold, so the charge it holds is sampled with the input, with the other sign,
-and cancels in the held output; it only lowers beta. The dc bench agrees: its fitted gain
-error at tt, 0.0175 %, is the 1/(A beta) term alone.
+SUMP and SUMN now couple by 1.5 fF, against 40.0 fF when each side's met5 strap crossed the
+other side's plates. Each SUMx sees 0.013 fF of its own output, which is -0.0004 % of gain,
+and none of the other output. The 2.6 fF to the other side's bottom plate
+is no gain term: that plate is on the other input in track and on the other output in hold,
+so the charge it holds cancels in the held output and only lowers beta. The VSS rail between
+VCMI and PH1E takes their coupling from 28.4 fF to 0.61 fF, so the sampling edge puts about
+1 fC instead of 51 fC into VCMI.
 
-## Beta before and after extraction
+The 9.4 fF of wiring at GATEx adds to the gate load that sets Cb. The schematic's sizing of
+Cb assumes about 8 fF of fixed load C_par, devices included, so the bootstrap's margin is to
+be read on the extraction, from the bench that prints VGS against Vin.
 
-Loop bench at tt (`signoff sim signoff/mosh.toml loop --corner tt`, with `--schematic` for
-the schematic sampler), which prints beta = |T|/|A| at 10 Hz and the gain term 100/|T|:
+## Beta after extraction
+
+Loop bench at tt (`signoff sim signoff/mosh.toml loop --corner tt`), which prints beta =
+|T|/|A| at 10 Hz and the gain term 100/|T|:
 
 | Sampler | beta | OTA DC gain | gain term 1/(A beta) |
 |---|---|---|---|
-| schematic (with its former Cw_ wire estimates) | 0.9344 | 75.80 dB | 0.01736 % |
-| extracted layout | 0.9111 | 75.78 dB | 0.01783 % |
+| schematic, with its former Cw_ wire estimates (recorded before) | 0.9344 | 75.80 dB | 0.01736 % |
+| extracted drawing of b3f895c (recorded before) | 0.9111 | 75.78 dB | 0.01783 % |
+| extracted drawing now, with the bootstrapped switch | 0.9284 | 75.78 dB | 0.01751 % |
 
 Beta counts everything at the OTA's inputs besides Cs: the extracted wiring above, the OTA's
 input devices and the 5 fF wire estimate kept on the OTA's side (Cw_INP, Cw_INN in

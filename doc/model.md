@@ -13,13 +13,13 @@ VCM - x/2. The model follows the charge through the two phases.
 
 | term | equation | parameter from |
 |---|---|---|
-| tracking | each side lags by (1 kOhm + Ron(v)) (Cs + Cbp(v)) dv/dt | track.sp: S1's Ron and the capacitance the source charges at 29 levels from 0.55 to 1.25 V a side, both from a 10 kHz AC run of the sampler in track |
-| coupling | gain Cs / (Cs + C_same - C_cross) | the simulated netlist: SUMx-to-OUTx capacitors of the extracted sampler; Cs from track.sp |
+| tracking | each side lags by (1 kOhm + Ron(v)) (Cs + Cbp(v)) dv/dt | the ron bench's deck (benches/ron.sp): Ron of S1 with Msw beside it and the capacitance the source charges at 37 levels from 0.45 to 1.35 V a side, from a 10 MHz tone in each track of one transient (Switch on-resistance) |
+| coupling | gain Cs / (Cs + C_same - C_cross) | the simulated netlist: SUMx-to-OUTx capacitors of the extracted sampler; Cs from the ron bench's deck |
 | gain | -y / (A0 beta) | ota_dc.sp: the OTA's input difference against its output in hold, by a unity-gain servo fixture; beta from hold.sp |
 | residual | -(G(y) - y/A0) / beta | the same curve G(y) = y / A(y), less its tangent at zero |
 | offset | held output at zero input | zero.sp: the whole circuit with both inputs at VCM, holds 13 to 15 |
 | settling | the held value times the step error of a two-pole loop after 2.5 us | hold.sp: crossover and phase margin of the hold loop by Tian's method |
-| kT/C noise | 2kT / (beta Cs) | Cs from track.sp, beta from hold.sp |
+| kT/C noise | 2kT / (beta Cs) | Cs from the ron bench's deck, beta from hold.sp |
 | OTA noise | integral of the output density from fs/N = 195 Hz to 1 GHz | hold.sp: .noise of the hold configuration with 1 TH inductor fixtures |
 
 The hold transfer is y = g_c x - G(y)/beta + offset, solved by fixed-point iteration, where
@@ -49,7 +49,11 @@ a decade lower.
 `model` (every corner) prints sndr_db for a 0.6 V-peak differential tone at
 487/1024 x 200 kHz = 95.117 kHz through the 1 kOhm source, 1024 coherent samples, with the
 noise added as seeded Gaussian samples of the estimated rms. It also prints the
-distortion-only SNDR, the harmonics and every parameter. `agree` (typical) runs the dc bench's
+distortion-only SNDR, the harmonics and every parameter. The tone's peak is the bench's
+parameter `amplitude` (`signoff sim signoff/mosh.toml model --at amplitude=0.7` runs it at
+0.7 V), which reaches the bench as SIGNOFF_AMPLITUDE. A peak whose sides leave the Ron
+table (0.45 to 1.35 V a side, so 0.9 V at most) stops the bench with no figure, since the
+model does not extrapolate Ron. `agree` (typical) runs the dc bench's
 17-level transistor deck and the model in one go, splits both with model/fit.py, and prints
 the largest difference of held error.
 
