@@ -91,6 +91,7 @@ foreach edge 20u 22.5u 25u 27.5u 30u 32.5u 35u
   let quiet = quiet * (1 - (time gt $edge) * (time lt $edge + 50n))
 end
 let stress = 0
+let over_longest = 0
 let stress_quiet = 0
 set stress_at = none
 set stress_quiet_at = none
@@ -118,6 +119,15 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
       let stress = high_n
       set stress_at = "$devn[$k] $terminals[$pair]"
     end
+    let over_p = integ((across_p gt supply + 0.01)*whole)
+    let over_n = integ((across_n gt supply + 0.01)*whole)
+    let over_time = vecmax(over_p)
+    if vecmax(over_n) > over_time
+      let over_time = vecmax(over_n)
+    end
+    if over_time > over_longest
+      let over_longest = over_time
+    end
     let quiet_p = vecmax(across_p*quiet)
     let quiet_n = vecmax(across_n*quiet)
     if quiet_p > stress_quiet
@@ -142,6 +152,10 @@ echo "cb_max_v = $&cb_max_v"
 echo "gate_max_v = $&gate_max_v"
 echo "bottom_min_v = $&bottom_min_v"
 echo "stress_quiet_ratio = $&stress_quiet_ratio"
+* longest time any one terminal pair of one device stands 10 mV or more over VDD in the three
+* periods; devices that rest at VDD itself (the charger in hold, for one) are not counted
+let over_vdd_ns = 1e9*over_longest
+echo "over_vdd_ns = $&over_vdd_ns"
 echo "stress_quiet_at: $stress_quiet_at"
 
 * figures
