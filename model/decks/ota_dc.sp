@@ -36,7 +36,7 @@ Bcmc CMC 0 v = 0.5*(v(OUTP) + v(OUTN)) - v(VCM) + v(VBCM)
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VCMI)
-dc Vtarget -0.72 0.72 0.005
+dc Vtarget -0.95 0.95 0.005
 let vout = v(OUTP) - v(OUTN)
 let vin_ota = v(SUMN) - v(SUMP)
 let vocm = 0.5*(v(OUTP) + v(OUTN))

@@ -14,18 +14,23 @@ BOOTBx goes to VSS through an NMOS on PH2. GATEx is held at VSS through two NMOS
 the upper one has its gate at VDD, and the node between them is OFFMx.
 
 When PH1 rises, an NMOS pulls PASSGx (the gate of the pass PMOS) down to the bottom plate, so
-the pass PMOS puts the top plate onto GATEx. As GATEx rises, it turns on the NMOS from the
-bottom plate to INx and the NMOS that keeps PASSGx on the bottom plate. Cb then stands between
-INx and GATEx, and Msw sees a VGS close to VDD Cb/(Cb + C_G) whatever the input. When PH1
-falls, PASSGx is pulled back to VDD and the two-NMOS stack discharges GATEx.
+the pass PMOS puts the top plate onto GATEx, while a second NMOS on PH1 (xink) pulls the
+bottom plate up from INx. As GATEx rises, it turns on the NMOS from the bottom plate to INx
+and the NMOS that keeps PASSGx on the bottom plate. Cb then stands between INx and GATEx, and
+Msw sees a VGS close to VDD Cb/(Cb + C_G) whatever the input. When PH1 falls, PASSGx is
+pulled back to VDD and the two-NMOS stack discharges GATEx. In track a PMOS on PH1B (xprep)
+holds OFFMx at VDD, so the stack's upper NMOS stands across GATEx - VDD and not more.
+
+Msw opens when PH1 falls, after PH1E, so the sampling instant stays on PH1E. Its channel charge
+lands on the floating bottom plate and moves SUMx, not the sample.
 
 | net | in hold | in track |
 |---|---|---|
-| GATEx | VSS | INx + about 0.94 VDD |
+| GATEx | VSS | INx + about 0.9 VDD |
 | BOOTTx | VDD | INx + VDD |
 | BOOTBx | VSS | INx |
 | PASSGx | VDD | INx |
-| OFFMx | VSS | VDD less a threshold, creeping up |
+| OFFMx | VSS | VDD |
 
 These five nets and BPx are labelled in the drawn core, so the testbench probes them by name
 in the schematic and in the extraction alike.
@@ -34,7 +39,7 @@ in the schematic and in the extraction alike.
 
 benches/boot.sp drives the sampler from the clock generator alone, not from mosh_top. The
 bootstrap connects only to INx, BPx and the phases, so ideal sources stand in for the OTA
-outputs (VCM in track, moving to the sample just taken in hold), the CMFB and VCMI (0.477 V).
+outputs (VCM in track, moving to the sample just taken in hold), the CMFB and VCMI (0.5 V).
 There is no common-mode loop to settle, so 35 us of simulated time is enough and a corner takes
 about 9 s. Cb is charged by the first hold, and the first track read is at 10 us.
 
@@ -50,6 +55,7 @@ input side and the other on BPx, as a fast sine would give it.
 | stress_ratio | largest \|VGS\|, \|VGD\| or \|VDS\| of Msw and of every bootstrap transistor on both sides, over three whole periods at +-0.66 V (20 to 35 us, every clock edge included), divided by VDD (row boot_stress, at most 1.0) |
 | stress_at | the device and terminal pair that gives stress_ratio |
 | stress_quiet_ratio, stress_quiet_at | the same without the first 50 ns after each CLK edge, for the record |
+| over_vdd_ns | the longest time that one terminal pair of one device stands 10 mV or more over VDD in those periods, for the record |
 | cb_max_v, gate_max_v, bottom_min_v | Cb's voltage, the highest GATEP and the lowest BOOTBP over those periods, for the record |
 
 The device list in the deck follows cells/mosh_sampler.spice, one entry a device with its
@@ -57,39 +63,36 @@ drain, gate and source. A device added to the bootstrap must be added to that li
 
 ## Results
 
-Schematic of the sampler and the clock generator, ngspice through `signoff sim --schematic`,
-reltol 1e-5, nominal devices.
+RESULTS_TABLE
 
-| corner | VDD | lowest VGS | vgs_min_ratio | stress_ratio | at | stress_quiet_ratio | highest gate | lowest bottom plate |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V | 1.686 V | 0.937 | 1.315 | xoffan VDS | 1.000 | 3.09 V | -0.44 V |
-| ss_cold | 1.62 V | 1.532 V | 0.945 | 1.423 | xoffan VDS | 1.081 | 2.87 V | -0.42 V |
-| ss_hot | 1.62 V | 1.513 V | 0.934 | 1.434 | xoffap VDS | 1.000 | 2.91 V | -0.39 V |
-| ff_cold | 1.98 V | 1.837 V | 0.928 | 1.243 | xpupn VDS | 1.000 | 3.25 V | -0.50 V |
+VGS holds above 0.85 VDD on the extracted core at every corner, against 0.92 VDD on the
+schematic: the extracted wiring at GATEx (9.4 fF) adds to the fixed part of the gate's load.
+It is a little lower at the top of the range, since that fixed load shares Cb's charge in
+proportion to the input.
 
-VGS holds above 0.92 VDD everywhere, a little lower at the top of the range (the fixed
-parasitic on GATEx shares Cb's charge in proportion to the input), and the same on the input
-side as on the BPx side once the bottom plate has settled.
+## Voltage across the devices
 
-The voltages across devices do not hold VDD. Three effects are seen.
+The row boot_stress is not met. One effect is left, at the end of each track. When PH1 falls,
+the lower NMOS of the off stack pulls OFFMx to VSS while GATEx still stands near INx + 0.9 VDD.
+The upper NMOS (xoffa), whose gate is at VDD, conducts only once its source is below VDD - Vth,
+so it holds GATEx - (VDD - Vth) or more across drain and source until GATEx has fallen below
+2 VDD - Vth. That is the largest figure at every corner, and it lasts about 2 ns at each
+turn-off (over_vdd_ns counts three). The classic arrangement has the same transient. Every
+steady state stays within VDD (stress_quiet_ratio, which leaves out 50 ns after each edge, is
+1.000 at every corner).
 
-- When PH1 falls, the lower NMOS of the off stack pulls OFFMx to VSS before GATEx has come down
-  from INx + VDD, so the upper NMOS (xoffa) sees about INx + VDD across drain and source for a
-  few hundred ps (2.31 V at ss_cold, 1.42 VDD). This is the largest figure at three corners.
-- When PH1 rises, the top plate charges GATEx while the bottom plate floats, so BOOTBx and
-  PASSGx go about 0.4 V below VSS until the bottom plate reaches INx. The pull-up PMOS of
-  PASSGx (xpup) then has VDD + 0.4 V across it, and the bottom plate's junctions are forward
-  biased for that time. This is the largest figure at ff_cold.
-- In track at ss_cold, OFFMx sits only a threshold below VDD, so xoffa holds INx plus that
-  threshold across it all through the track: 1.75 V against 1.62 V at +0.66 V. This is not an
-  edge, and it is the only steady figure over VDD.
+Three attempts were recorded, each on the bench above at ss_cold.
 
-The third one goes away with a PMOS from VDD to OFFMx on PH1B (W/L = 0.42/0.15), which holds
-OFFMx at VDD in track. In a scratch copy of the sampler, stress_quiet_ratio at ss_cold fell
-from 1.081 to 1.000 and vgs_min_ratio moved from 0.945 to 0.947, while stress_ratio went from
-1.42 to 1.44. Making the lower NMOS of the stack slower as well (W/L = 0.42/1) brought
-stress_ratio at ss_cold down to 1.36 only. The two edge effects come from the topology, because
-the off stack and the floating bottom plate both start from the full boosted voltage. Sizes
-alone will not bring them under VDD. The edges themselves have to be reordered, so that GATEx
-leaves its boosted level before the stack's lower device conducts and the bottom plate stays
-on VSS until the device to INx conducts.
+| attempt | change | stress_ratio | stress_quiet_ratio | lowest bottom plate |
+|---|---|---|---|---|
+| first circuit | the off stack's middle node floats in track | 1.423 (schematic) | 1.081: xoffa holds INx + Vth all through the track | -0.42 V |
+| 1 | a PMOS from VDD to OFFMx on PH1B holds it at VDD in track | 1.44 (schematic, scratch copy) | 1.000 | -0.42 V |
+| 2 | as 1, with the stack's lower NMOS at W/L = 0.42/1 to slow the turn-off | 1.36 (schematic, scratch copy) | 1.000 | -0.42 V |
+| 3 (built) | as 1, and xink, an NMOS on PH1 from INx to the bottom plate, which keeps the plate from floating below VSS as the boost starts | 1.425 (schematic, xprep at W = 0.42 um), 1.356 (extracted core) | 1.000 | -0.023 V (schematic), -0.007 V (extracted) |
+
+Attempt 3 removed the steady overstress and the bottom plate's dip below VSS (which
+forward-biased its junctions and put VDD + 0.4 V across the PASSGx pull-up). The turn-off
+transient is a matter of topology, not of sizes: GATEx has to leave its boosted level by
+another path before the stack conducts, for example through the boot capacitor with its bottom
+plate pulled to VSS once the input side is open. That is a change of circuit that was not
+made here, so the row stays on the pending list with its best figure.
