@@ -281,7 +281,9 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        L = 7 um; rows at the widest peak reached.
      - ``make range`` (``doc/range.md``); rows ``range_sndr``, ``range_sum_floor``,
        ``range_ota_swing``
-     - RANGE_STATUS
+     - covered, and the target missed: range_v 0.58 V for the gate alone and 0.62 V with Msw
+       and the two bias changes, bound by the OTA's PMOS cascode at ss_hot in both; the
+       floor allows 0.73 V at ss_cold; +-0.8 V stays on the pending list
    * - BR-3
      - With the clock stopped in track, the boosted gate leaks (about 3 mV/us at ff, 1.98 V,
        125 C) and Msw opens; alone it would leave a stale sample.
@@ -289,7 +291,9 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - The gate S1 in parallel keeps the input connected; ``make restart`` runs a 1 ms stop in
        track there and prints the first sample's error.
      - ``make restart`` (``doc/restart.md``)
-     - RESTART_STATUS
+     - covered outside CI, by a recorded run: after a 1 ms stop in track at ff, 1.98 V,
+       125 C, Msw's VGS had fallen to 0.78 V and the first sample lay 0.026 mV from the
+       steady error
    * - BR-4
      - An operating point never charges Cb, so AC sweeps read the gate alone.
      - high
@@ -306,4 +310,6 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        the boosted plate; the bench prints VGS against the input and the voltage across every
        device.
      - ``benches/boot.sp``; rows ``boot_vgs``, ``boot_stress``
-     - BOOT_STATUS
+     - ``boot_vgs`` covered (0.85 VDD or more, extracted core); ``boot_stress`` unmet after
+       three recorded attempts (``doc/boot.md``): the off stack's upper NMOS holds up to
+       1.36 VDD for about 2 ns at each turn-off, on the pending list

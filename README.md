@@ -5,6 +5,8 @@ MOSH is a micropower, fully differential, flip-around track-and-hold for the inp
 -40 to 125 C, under 25 uA. It samples at the bottom plate: the summing-node switches open
 first, on an early phase, at a fixed common-mode voltage, and the input switches then open
 onto a floating plate, so their signal-dependent charge never reaches the held sample.
+Beside each input transmission gate a bootstrapped NMOS, whose gate follows the input at a
+fixed drive, keeps the input switch's resistance low and flat at the low supply.
 
 ## Block diagram
 
@@ -19,20 +21,21 @@ onto a floating plate, so their signal-dependent charge never reaches the held s
                   |        \_______S2________|___________|___________|__/        (16 x 125 fF)
   VINN --/\/\-- INN -S1- BPN =Cs 3 pF= SUMN -|-S3-----+  | INP  OUTN |--+--> OUTN --||-- 2 pF SAR
                   | mosh_sampler   S4 shorts OUTP-OUTN |  | CMC       |
+                  | S1 = gate + bootstrapped NMOS Msw  |  |           |
                   +--------------------------|--------+  +-----+-----+
                                              |                 |
                                        +-----+------+          |
                                        | mosh_cmfb  |----------+ CMC
                                        | Cc, Cr     |<--- OUTP, OUTN
                                        +------------+
-  CLK --> mosh_clkgen --> PH1E (S3), PH1/PH1B (S1, S4, Cr across Cc), PH2/PH2B (S2, Cr refresh)
+  CLK --> mosh_clkgen --> PH1E (S3), PH1/PH1B (S1, Msw, S4, Cr across Cc), PH2/PH2B (S2, Cr refresh)
 ```
 
 | phase | high during | drives | falls |
 |---|---|---|---|
 | PH1E | track | S3: SUMP, SUMN to VCMI | first, at CLK falling: the sampling instant |
-| PH1, PH1B | track | S1: INx to BPx; S4: OUTP to OUTN | after PH1E is low (t_e) |
-| PH2, PH2B | hold | S2: BPx onto OUTx (the flip) | at CLK rising, before PH1E rises (t_no) |
+| PH1, PH1B | track | S1 and Msw: INx to BPx; S4: OUTP to OUTN | after PH1E is low (t_e) |
+| PH2, PH2B | hold | S2: BPx onto OUTx (the flip); Cb's bottom plate to VSS | at CLK rising, before PH1E rises (t_no) |
 
 ## Interface
 
@@ -104,13 +107,16 @@ Rows that are not met, and parts of the specification not built yet, are in
 ```
 make sim        # the whole circuit at typical (function bench); BENCH=dc CORNER=ss_cold for another
 make layout     # draws the sampling core: build/gds/mosh_sampler.gds (layout/mosh_sampler.py)
-make test       # Python tests, the core drawn, signoff/core.toml and signoff/mosh.toml whole,
-                # then signoff/pending; fails on a failed test, SIGNOFF FAIL or ERROR
+make antenna    # Magic's antenna check on every drawn cell, which signoff does not run
+make test       # Python tests, the core drawn, its antenna check, signoff/core.toml and
+                # signoff/mosh.toml whole, then signoff/pending; fails on a failed test, an
+                # antenna violation, SIGNOFF FAIL or ERROR
 make pytest     # the Python tests alone (tests/test_fit.py, tests/test_model.py)
 make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 make accuracy OPTIONS="reltol=1e-6" NAME=r1e-6 BENCH=dc CORNER=tt   # doc/accuracy.md
 make sine       # the 95 kHz test tone through the whole circuit at tt, ss_cold, ss_hot (doc/sine.md)
 make restart    # the first holds after a clock stop at 125 C (doc/restart.md)
+make range      # the widest input peak at 1.62 V and what bounds it (doc/range.md)
 make sim BENCH=model CORNER=ss_cold   # the error model at one corner; BENCH=agree at tt
 ```
 
@@ -219,13 +225,13 @@ rule for the SAR, the restart after a clock stop and the plots.
 | cells/ | one block a file: mosh_top, mosh_sampler, mosh_ota, mosh_cmfb, mosh_bias, mosh_clkgen; the OTA's unit generator (mosh_ota_units.py) |
 | benches/ | ngspice decks, one per figure family, the SAR array (sar_load.spice) and the dc staircase generator |
 | signoff/ | mosh.toml (the circuit) and core.toml (the drawn core), their locked limits, the pending list |
-| layout/ | mosh_sampler.py (draws the core), core_caps.py (capacitances from its extraction), plot_layout.py (the picture) |
-| model/ | the error and noise model (terms.py), its command benches (bench.py), block decks (decks/), readers (measure.py), spectrum.py, and fit.py: the least-squares split into offset, gain error and residual (also the dc bench's post script) |
+| layout/ | mosh_sampler.py (draws the core), core_caps.py (capacitances from its extraction), plot_layout.py (the picture), antenna.py (Magic's antenna check, `make antenna`) |
+| model/ | the error and noise model (terms.py), its command benches (bench.py), block decks (decks/), readers (measure.py), the ron bench's post script (ron.py), spectrum.py, and fit.py: the least-squares split into offset, gain error and residual (also the dc bench's post script) |
 | crossings/ | crossings.toml: the crossings of the ranges, run by `make crossings`, outside CI |
 | long/ | long.toml: the transistor sine and the restart after a clock stop, run by `make sine` and `make restart`, outside CI |
-| scripts/ | readme_results.py (copies signoff's table of results here), held_error.py (the held-error curve), datasheet_plots.py (the datasheet's plots) |
+| scripts/ | readme_results.py (copies signoff's table of results here), held_error.py (the held-error curve), datasheet_plots.py (the datasheet's plots), range.py (`make range`) |
 | tests/ | test_fit.py and test_model.py with their inputs in cases/ (made by make_cases.py or typed by hand), and the planted faults in cases/faults/ |
-| doc/ | datasheet.md, model.md, design_review.rst (findings and their status), failures.md, accuracy.md, crossings.md, layout.md, held_error.md, sine.md, restart.md, plots/ |
+| doc/ | datasheet.md, model.md, design_review.rst (findings and their status), failures.md, accuracy.md, crossings.md, layout.md, held_error.md, sine.md, restart.md, boot.md (the bootstrapped switch), ron.md (switch on-resistance), range.md (the range at 1.62 V), plots/ |
 
 The repeated unit devices of mosh_ota (tail, folding sinks, branch sources) are typed out by
 `cells/mosh_ota_units.py`, and the input staircase of `benches/dc.sp` by

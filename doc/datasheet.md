@@ -181,6 +181,7 @@ restart:
 | 30 ms | 3 | 1 | 2 | 1 |
 | 100 ms | 4 | 3 | 3 | 2 |
 | 1 s | 4 | not run | 3 | not run |
+| 1 ms, with the bootstrapped switch | not run | not run | 0 (first sample 0.026 mV from the steady error) | not run |
 
 A sample counts as valid when its held error lies within half an LSB (0.586 mV) of the
 steady held error. After 1 s the first holds are those after 100 ms to within 2 uV, so
@@ -189,6 +190,13 @@ restart is the one before the stop to within 0.3 uV. These are transistor runs o
 circuit (sampler extracted) at +0.6 V differential, `make restart` on an export of commit
 670f2b0, the circuit of d1fb911 (Restart after a clock stop, with the held error of every
 hold). The cold and typical corners were not run; leakage there is orders of magnitude lower.
+
+The table's rows up to 1 s are from the circuit before the bootstrapped switch. With the clock
+stopped in track, the switch's boosted gate leaks at 125 C: over a 1 ms stop at ff, 1.98 V,
+Msw's VGS fell from 1.64 to 0.78 V, and the gate S1 kept the input connected. The first
+held sample after the restart lay 0.026 mV from the steady error (-0.168 against -0.194 mV),
+so no sample is lost (`signoff sim long/long.toml restart --corner ff_hot --at tstop=1m --at
+clk_idle_high=1` on commit b86cdca, sampler extracted).
 
 ![held error after a restart](plots/restart.png)
 

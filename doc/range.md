@@ -40,6 +40,51 @@ bench.
 
 ## Results
 
+range_v is 0.62 V with the bootstrapped switch, bound by the OTA's PMOS cascode on the high
+output at ss_hot. At ss_cold the summing-node floor allows 0.73 V. Before the switch and the
+two bias changes below, range_v was 0.58 V, bound by the same cascode (the first bias, below).
+The target of +-0.8 V is not reached and stays on the pending list.
+
+| circuit | ss_cold | ss_hot | range_v | binds |
+|---|---|---|---|---|
+| gate S1 alone, first bias (commit b3f895c, schematic, (b) and (c)) | 0.63 V, floor | 0.58 V, OTA swing | 0.58 V | OTA swing at ss_hot |
+| gate S1 with Msw, first bias (schematic, (b) and (c)) | 0.65 V, floor | 0.58 V, OTA swing | 0.58 V | OTA swing at ss_hot |
+| gate S1 with Msw, VCMI at 10/18 of VCM, xpbpt L = 7 um (extracted core, all three) | 0.73 V, floor | 0.62 V, OTA swing | 0.62 V | OTA swing at ss_hot |
+
+The last row is `make range` (scripts/range.py -j 6) on commit e23b42c, 2026-12-24, with the
+sampler from its extraction and every other block schematic, reltol 1e-5:
+
+| peak | model SNDR ss_cold | model SNDR ss_hot | floor ss_cold | floor ss_hot | OTA margin ss_cold | OTA margin ss_hot |
+|---|---|---|---|---|---|---|
+| 0.60 V | 74.04 dB | 71.69 dB | 210.42 mV | 213.31 mV | 56.32 mV | 64.05 mV |
+| 0.61 V | 74.18 dB | 71.83 dB | 205.82 mV | 208.71 mV | 56.30 mV | 59.10 mV |
+| 0.62 V | 74.32 dB | 71.97 dB | 201.22 mV | 204.13 mV | 56.27 mV | 54.15 mV |
+| 0.63 V | 74.46 dB | 72.11 dB | 196.62 mV | 199.54 mV | 56.25 mV | 49.21 mV (fails) |
+| 0.64 V | 74.59 dB | 72.24 dB | 192.04 mV | 194.93 mV | 56.22 mV | 44.28 mV (fails) |
+| 0.65 V | 74.72 dB | 72.37 dB | 187.45 mV | 190.32 mV | 56.20 mV | 39.35 mV (fails) |
+| 0.70 V | 75.36 dB | 72.97 dB | 164.53 mV | 167.43 mV | 56.05 mV | 14.91 mV (fails) |
+| 0.71 V | 75.48 dB | 73.08 dB | 159.95 mV | 162.83 mV | 56.02 mV | 10.07 mV (fails) |
+| 0.72 V | no figure | no figure | 155.38 mV | 158.27 mV | 55.99 mV | 5.25 mV (fails) |
+| 0.73 V | no figure | no figure | 150.81 mV | 153.70 mV | 55.95 mV | 0.47 mV (fails) |
+| 0.74 V | no figure | no figure | 146.24 mV (fails) | 149.14 mV (fails) | 55.91 mV | -4.29 mV (fails) |
+| 0.75 V | no figure | no figure | 141.67 mV (fails) | 144.56 mV (fails) | 55.87 mV | -9.02 mV (fails) |
+| 0.80 V | no figure | no figure | 118.86 mV (fails) | 121.76 mV (fails) | 55.61 mV | -32.12 mV (fails) |
+| 0.85 V | no figure | no figure | 96.10 mV (fails) | 99.04 mV (fails) | 54.89 mV | -54.32 mV (fails) |
+| 0.90 V | no figure | no figure | 73.38 mV (fails) | 76.41 mV (fails) | 30.14 mV (fails) | -75.86 mV (fails) |
+
+The model's SNDR never binds. Above 0.71 V the model printed no figure in that run, because its
+OTA transfer (model/decks/ota_dc.sp) was swept only to +-0.72 V. The sweep now reaches +-0.95 V
+(commit b86cdca). The model bench on that commit gave, at 0.6 and 0.8 V peak, 74.04 and
+76.50 dB at ss_cold and 71.69 and 73.55 dB at ss_hot (`signoff sim signoff/mosh.toml model
+--corner ss_cold,ss_hot --at amplitude=0.6,0.8`, extracted core); the figures at 0.6 V are those
+of the narrower sweep.
+
+The rows range_sndr, range_sum_floor and range_ota_swing of signoff/mosh.toml hold the three
+conditions at 0.62 V (the floor at 0.682 V) at every corner, so a later change cannot narrow
+the range without failing CI.
+
+## Before: the first bias
+
 Schematic of every block (`--without-model --schematic`), ngspice through `signoff sim`, reltol
 1e-5, nominal devices. The gate alone is the circuit of commit b3f895c, run in an export of it
 (`git archive`) with benches/sum.sp, benches/swing.sp and scripts/range.py copied in. Condition
@@ -75,24 +120,21 @@ that the OTA at ss_hot already misses 50 mV at the specification's own 0.6 V, wi
 bootstrapped switch raises the floor at ss_cold by about 9 mV, which moves (b) there from 0.63
 to 0.65 V, but it cannot move the range, since ss_hot binds first in both circuits.
 
-## What would move it
+## Three attempts at the range
 
-The floor moves one for one with VCMI. VCMI comes from VCM through the bias block's resistor
-ratio, 9 of 17 units (0.477 V). With one more unit at the bottom (10 of 18, 0.501 V) a scratch
-copy gave 153.0 mV at ss_cold and 154.1 mV at ss_hot at a peak of 0.70 V (vpk 0.77 V), so (b)
-would allow 0.70 V, and the OTA margins did not change (74.0 mV at ss_cold and -7.5 mV at ss_hot
-at 0.70 V). At the top of VCMI's window (0.52 V) the floor would allow about 0.74 V. A full
-scale of +-0.8 V would need VCMI near 0.55 V, outside that window, or a smaller kick at the
-flip.
+1. VCMI from 9/17 to 10/18 of VCM (0.477 to 0.5 V, one more resistor unit at the bottom of the
+   divider). The floor moves one for one with VCMI: at ss_cold its edge went from 0.65 to
+   0.73 V. VCMI stays inside its 0.42-0.52 V window at every corner (rows vcmi and
+   vcmi_hot_low_supply), and S3 keeps 1.12 V of gate drive at 1.62 V.
+2. The triode device under the PMOS cascode bias's diode (xpbpt in mosh_bias) from L = 8 to
+   7 um. The high output at ss_hot then keeps 50 mV on the PMOS cascode out to 0.62 V (54.15 mV
+   there) instead of 0.58 V, while the branch sources' margin at ss_cold falls from 74.3 to
+   56.3 mV.
+3. L = 6 um (a scratch copy of the bias block, schematic): the branch sources at ss_cold fell
+   to 36.7 mV, past the 50 mV limit, so it was not kept.
 
-The OTA's high side moves with the PMOS cascode bias. The triode device under the VBPC diode
-(xpbpt, L = 8 um) sets how much of the supply the branch sources take. In scratch copies of the
-bias block, L = 7 um gave 54.1 mV at 0.62 V and 49.2 mV at 0.63 V at ss_hot, so (c) would allow
-0.62 V there, while the sources' margin at ss_cold fell from 74.3 to 56.4 mV. L = 6 um took the
-sources to 36.7 mV at ss_cold, past the limit. The bias alone therefore buys about 0.04 V.
-Going further needs both PMOS devices of the branch at lower Vdsat (wider, deeper in weak
-inversion) or a lower output common mode, each of which touches the OTA's offset, noise and
-phase-margin budgets.
+Both kept changes together give 0.62 V. Going further needs the OTA's branch PMOS devices at
+lower Vdsat (wider, deeper in weak inversion) or a lower output common mode, and each touches
+the OTA's offset, noise and phase-margin budgets; and past about 0.74 V a smaller kick at the
+flip, since a VCMI near 0.55 V would leave its window.
 
-Even with both moves, the range at 1.62 V stays near 0.62 to 0.70 V, short of +-0.8 V. The
-OTA's swing at ss_hot binds first, and the summing-node floor at ss_cold comes next.

@@ -89,6 +89,24 @@ holds are past.
 
 The plot (long/plots.py) is from the runs above.
 
+## A stop in track with the bootstrapped switch
+
+Since the bootstrapped switch Msw went in beside S1, a clock stopped in track also leaves
+Msw's boosted gate without its refresh, and at 125 C it leaks. The deck prints Msw's VGS
+(GATEP less INP) as the stop starts and as it ends, and the post script prints the first
+hold's error itself (first_err_mv) beside its distance from the steady error. One run was
+made on the circuit with the switch, the sampler extracted:
+`signoff sim long/long.toml restart --corner ff_hot --at tstop=1m --at clk_idle_high=1`
+on commit b86cdca, 2026-12-24.
+
+| corner | stop | VGS at the start / end of the stop | first hold's error | steady error | from steady | samples to discard |
+|---|---|---|---|---|---|---|
+| ff, 1.98 V, 125 C | 1 ms, CLK high | 1.641 / 0.780 V | -0.168 mV | -0.194 mV | 0.026 mV | 0 |
+
+Msw is nearly off by the end of the stop, and the transmission gate S1 carries the input alone,
+so the first sample is as good as any. The other stops of the table above were not run again
+with the switch.
+
 ## Held error of the first holds
 
 Held error of holds 1 to 6 after the restart, minus the steady error, in mV:
