@@ -31,7 +31,9 @@ xdut VDD 0 INP INN OUTP OUTN CLK IBIAS VCM mosh_top
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(SRCP) v(SRCN)
-tran 5n 100u
+* longest step 2 ns: at ff_cold, 0.8 us into the ramp, the default one ended the run with a
+* time step too small once the bootstrapped switch was in (doc/failures.md)
+tran 5n 100u 0 2n
 let vout = v(OUTP) - v(OUTN)
 let vin = v(SRCP) - v(SRCN)
 

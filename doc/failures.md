@@ -201,3 +201,13 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
 - Fix: the N half mirrored about the horizontal axis, each side's straps over its own units
   and in the band between the tabs and the dummy. SUMP to SUMN read 1.5 fF and beta 0.928
   (loop bench at tt, extracted core).
+
+## Start-up bench stopped at ff_cold with the bootstrapped switch
+- Block: benches/startup.sp. Seen: in the clean-clone run of commit 1774174 the start-up
+  bench at ff_cold gave no value: ngspice stopped 0.81 us into the 10 us supply ramp with a
+  time step too small (6.25e-21 s). The same deck had run at every corner before the last
+  bias change and the two added bootstrap devices.
+- Cause: not traced to a device. The run fails the same way on its own
+  (`signoff sim` of a copy of the deck at ff_cold), and runs through with any of a 2 ns
+  longest step (0.1066 mV), method gear (0.1104 mV) or gmin 1e-11 (0.1127 mV).
+- Fix: the bench's longest time step is 2 ns, the least intrusive of the three.

@@ -48,12 +48,13 @@ plates, the output lines), the N half takes its own x.
   the P half, the pfet in the N half). The upper met1 bus carries VCMI over S3, OUTx over S2
   and S4 and INx over S1, Msw and the bootstrap; the lower one carries SUMx from S3 to the
   left edge, BPx under S2, S1 and Msw, and the other output from S4 to its line.
-- Bootstrap: the nine small devices of a side sit on five diffusions (minimum length,
+- Bootstrap: the eleven small devices of a side sit on five diffusions (minimum length,
   0.9 um source and drain regions). Their internal nets GATEx, PASSGx, BOOTTx and BOOTBx run
   on four met2 tracks below the row (y = 44.97 to 46.62 for P), each terminal falling to its
   track on met1; supply and clock terminals rise to their rails on met2. The charger and the
-  pass PMOS share one n-well on BOOTTx with its own n tap; the pull-up PMOS has its own well
-  on VDD. Cb (14 x 14 um) stands in the column right of the array (x = 85.28 to 99.28,
+  pass PMOS share one n-well on BOOTTx with its own n tap; the pull-up PMOS and the off
+  stack's precharge PMOS share a diffusion and a well on VDD. The off stack's middle node OFFMx
+  joins its NMOS and the precharge PMOS on a short met1 bus above the row, beside the input bus. Cb (14 x 14 um) stands in the column right of the array (x = 85.28 to 99.28,
   y = 30.12 to 44.12 for P) with met4 only as the via3 strap along its upper edge; its bottom
   plate rises to the BOOTBx track on met3 and its top plate to the BOOTTx track on met4.
 - Rails: met3, 0.6 um wide at a 1.1 um pitch above the P row (y = 51.82 to 61.22) and below
@@ -102,8 +103,11 @@ writes them in lower case (bpp, gatep).
 
 ## Checks
 
-All figures in this document come from runs on 2026-12-24 on main at b3f895c with the
-uncommitted drawing described here (and the schematic with the bootstrapped switch).
+The figures in this document come from runs on 2026-12-24 on main at b3f895c with the
+drawing described here before its last two devices a side (the off stack's precharge PMOS
+and the PH1 kick onto Cb's bottom plate, commit e23b42c) were added; the check results below
+were run again on that drawing (`signoff run signoff/core.toml --only drc,lvs` and `make
+antenna`, same results) and in the clean-clone run named in the README's Results.
 
 | Check | Command | Result |
 |---|---|---|
@@ -111,7 +115,7 @@ uncommitted drawing described here (and the schematic with the bootstrapped swit
 | LVS in netgen | same run | circuits match uniquely |
 | Extraction | same run, and `signoff extract signoff/core.toml mosh_sampler` | written |
 | Planted layout fault layout_s1p_fingers (S1's PMOS drawn with 10 fingers instead of 12) | same run | fails lvs, as it must |
-| Antenna, Magic's antennacheck after `extract all` | `make antenna` | 88 devices extracted, every transistor gate checked, 0 violations |
+| Antenna, Magic's antennacheck after `extract all` | `make antenna` | 92 devices extracted (88 before the last four), every transistor gate checked, 0 violations |
 
 The drawing before this one gave one antenna violation at the N-side S3 gate, an effective
 ratio of 2379 against 400 on met3. `make antenna` (layout/antenna.py) runs Magic on every
