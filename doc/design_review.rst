@@ -269,7 +269,8 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - high
      - Msw goes in parallel with the gate S1, which stays.
      - faults of ``signoff/mosh.toml``
-     - FAULTS_STATUS
+     - covered: ``summing_switch_last`` is caught with Msw beside the gate (function_tt
+       4.82 mV at tt); ``summing_switch_late`` stays a listed miss (0.071 mV)
    * - BR-2
      - The switch does not bound the range at 1.62 V: the flip lowers SUMx by about 0.4 V per
        volt of differential input, so the 150 mV floor bounds the full scale near 0.72 V with

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a signoff run: S1's on-resistance, the hold loop and the model's spectrum.
+"""Datasheet plots from a signoff run: the input switch's on-resistance, the hold loop and the model's spectrum.
 
     python3 scripts/datasheet_plots.py [--name "RUN NAME"] [--corner ss_hot] [FOLDER]
 
@@ -159,7 +159,7 @@ def plot_ron(plt, sweeps, labels, title):
                 label=f"{labels.get(name, name)}: mean {np.mean(ron[inside]):.0f} Ohm,"
                       f" max - min {np.ptp(ron[inside]):.0f} Ohm")
     ax.set_xlabel("input level a side (V); shaded: 0.6-1.2 V input range", fontsize=8)
-    ax.set_ylabel("S1 on-resistance (Ohm)", fontsize=8)
+    ax.set_ylabel("input switch on-resistance (Ohm)", fontsize=8)
     # room above the curves for the legend
     ax.set_ylim(0, 1.6 * max(np.max(ron) for _, ron in sweeps.values()))
     set_title(ax, *title)
@@ -265,7 +265,7 @@ def main(argv):
         if "s1_ron" in data:
             images["s1_ron.png"] = plot_ron(
                 plt, data["s1_ron"], labels,
-                ("MOSH S1 on-resistance in track, extracted sampler (model bench, ron transient)", run_name))
+                ("MOSH input switch (S1 and Msw) on-resistance in track, extracted sampler (model bench, ron transient)", run_name))
         if "hold_loop" in data:
             images["hold_loop.png"] = plot_loop(
                 plt, data["hold_loop"], labels,

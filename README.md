@@ -64,39 +64,44 @@ estimated wire loads. It is copied in by `make results RUN="..."`
 in doc/accuracy.md.
 
 <!-- results: begin -->
-Whole run: `bash .ci/run` (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) with an empty HOME on a clean clone of commit a5a9709, 2026-12-24, 10 minutes, exit 0: SIGNOFF PASS core, SIGNOFF OPEN mosh (open: the fault summing_switch_late is not caught, a listed miss). Every corner, reltol 1e-5. Every transistor row simulates the sampling network from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise. Every figure but sndr equals that of the whole run on d1fb911, and sndr equals the model bench's run on 9816f1b.
+Whole run: `bash .ci/run` (`make test`: the Python tests, `make antenna`, `signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) with an empty HOME on a clean clone of commit 515ecf7, 2026-12-24, 27 minutes on a machine shared with a long transistor run, exit 0: 159 Python tests passed, 0 antenna violations, SIGNOFF PASS core, SIGNOFF OPEN mosh (open: the row boot_stress, unmet at every corner, and the faults summing_switch_late and s1p_one_finger, not caught; all three on the pending list). Every corner, reltol 1e-5. Every transistor row simulates the sampling network, bootstrapped switches included, from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr, range_sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.106 | mV | tt | 0.106 | 0.106 | met on the schematic |
-| the same held-output error at every corner | at most 2.3 | 0.1247 | mV | ss_hot | 0.1052 | 0.1247 | met on the schematic |
-| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1234 | mV | ss_hot | 0.1053 | 0.1234 | met on the schematic |
-| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 7.063 | uV | ss_hot | 1.223 | 7.063 | met on the schematic |
-| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.01938 | % | ss_hot | 0.01714 | 0.01938 | met on the schematic |
-| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 2.3801 | mV | tt, sigma of 30 samples | 2.3801 | 2.3801 | met on the schematic |
-| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0001 | mV | ff_cold | 0 | 0.0001 | met on the schematic |
-| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 86.46 | deg | ss_cold | 86.46 | 86.839 | met on the schematic |
-| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 88.316 | deg | ss_cold | 88.316 | 89.407 | met on the schematic |
-| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.706 | uA | tt | 16.706 | 16.706 | met on the schematic |
-| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 69 | dB | ss_cold | 69 | 73.1 | met on the schematic |
-| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 | 4.82 | uV | tt | 4.82 | 4.82 | met on the schematic |
-| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 7.5e-05 | mV | ff_cold temp=125 | 2.5e-05 | 7.5e-05 | met on the schematic (stretch) |
-| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 | 112.28 | uV | ss_hot | 85.82 | 112.28 | met on the schematic (stretch) |
-| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 7.6493 | mV | ff_cold | 0.9532 | 7.6493 | met on the schematic |
-| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.4 | ns | ff_cold | 2.4 | 6.383 | met on the schematic |
-| later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 2.99 | ns | ff_cold | 2.99 | 8.38 | met on the schematic |
-| time PH2 stays above 90 % in one hold | at least 2.45 | 2.4827 | us | ss_hot | 2.4827 | 2.4931 | met on the schematic |
+| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1063 | mV | tt | 0.1063 | 0.1063 | met on the schematic |
+| the same held-output error at every corner | at most 2.3 | 0.127 | mV | ss_hot | 0.1063 | 0.127 | met on the schematic |
+| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1271 | mV | ss_hot | 0.103 | 0.1271 | met on the schematic |
+| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 7.746 | uV | ss_hot | 1.26 | 7.746 | met on the schematic |
+| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.01987 | % | ss_hot | 0.01751 | 0.01987 | met on the schematic |
+| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 1.7919 | mV | tt, sigma of 30 samples | 1.7919 | 1.7919 | met on the schematic |
+| \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0001 | mV | ss_hot | 0 | 0.0001 | met on the schematic |
+| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 86.523 | deg | ss_cold | 86.523 | 86.796 | met on the schematic |
+| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 88.21 | deg | ss_cold | 88.21 | 89.377 | met on the schematic |
+| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.704 | uA | tt | 16.704 | 16.704 | met on the schematic |
+| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 71.69 | dB | ss_hot | 71.69 | 74.04 | met on the schematic |
+| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 | 8.524 | uV | tt | 8.524 | 8.524 | met on the schematic |
+| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 5e-05 | mV | ff_cold temp=125 | 0 | 5e-05 | met on the schematic (stretch) |
+| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 | 112.11 | uV | ss_hot | 85.58 | 112.11 | met on the schematic (stretch) |
+| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 7.2242 | mV | ff_cold | 0.7128 | 7.2242 | met on the schematic |
+| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.412 | ns | ff_cold | 2.412 | 6.409 | met on the schematic |
+| later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 2.98 | ns | ff_cold | 2.98 | 8.36 | met on the schematic |
+| time PH2 stays above 90 % in one hold | at least 2.45 | 2.4828 | us | ss_hot | 2.4828 | 2.4931 | met on the schematic |
 | CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.15 | ns | ff_cold | 0.15 | 0.28 | met on the schematic |
-| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 567.81 | Ohm | ss_cold | 188.53 | 567.81 | met |
-| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 586.83 | Ohm | ss_cold | 7.756 | 586.83 | met |
-| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3906.4 | Ohm | ss_cold | 875.9 | 3906.4 | met |
-| S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met |
-| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.47966 | V | ss_hot | 0.47776 | 0.47966 | met on the schematic |
-| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 204.38 | mV | ss_cold | 204.38 | 217.2 | met on the schematic |
-| VCMI at fast devices, 1.62 V, 125 C, the row vcmi's limits (DR-9) | at least 0.42, at most 0.52 | 0.47794 | V | ff_cold temp=125 vdd=1.62 | 0.47794 | 0.47794 | met on the schematic |
-| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 2.481 | uV | tt sample 4 | 0.8638 | 2.481 | met on the schematic |
-| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.01808 | % | tt sample 7 | 0.01605 | 0.01808 | met on the schematic |
-| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 10.072 | mV | tt sample 4 | 1.1188 | 10.072 | met on the schematic |
+| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 110.7 | Ohm | ss_hot | 43.436 | 110.7 | met on the schematic |
+| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 10.049 | Ohm | ss_cold | 0.67492 | 10.049 | met on the schematic |
+| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3913.6 | Ohm | ss_cold | 877.82 | 3913.6 | met on the schematic |
+| S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met on the schematic |
+| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.50118 | V | ss_cold | 0.50011 | 0.50118 | met on the schematic |
+| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 210.42 | mV | ss_cold | 210.42 | 214.62 | met on the schematic |
+| VCMI at fast devices, 1.62 V, 125 C, the row vcmi's limits (DR-9) | at least 0.42, at most 0.52 | 0.50032 | V | ff_cold temp=125 vdd=1.62 | 0.50032 | 0.50032 | met on the schematic |
+| lowest VGS of the bootstrapped switch Msw over the last 2 us of track, gate to either side, at -0.66, 0 and +0.66 V differential, divided by VDD (BR-5) | at least 0.8 | 0.85496 | VDD | ff_cold | 0.85496 | 0.88053 | met on the schematic |
+| largest \|VGS\|, \|VGD\| or \|VDS\| of Msw and every bootstrap transistor, both sides, over three whole periods at +-0.66 V with every clock edge, divided by VDD | at most 1 | 1.3562 | VDD | ss_cold | 1.143 | 1.3562 | missed on the schematic |
+| the sndr row's model SNDR with the tone at 0.62 V peak differential, the widest range reached at 1.62 V (BR-2) | at least 60 | 71.97 | dB | ss_hot amplitude=0.62 | 71.97 | 74.32 | met on the schematic |
+| lowest SUMP or SUMN with +-0.682 V differential, 10 % over the widest range reached at 1.62 V (BR-2) | at least 150 | 201.22 | mV | ss_cold vpk=0.682 | 201.22 | 206.32 | met on the schematic |
+| smallest saturation margin of any OTA device with +-0.62 V differential held at the output in hold, the widest range reached at 1.62 V (BR-2) | at least 50 | 54.153 | mV | ss_hot vpk=0.62 | 54.153 | 69.912 | met on the schematic |
+| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 1.772 | uV | tt sample 2 | 0.7987 | 1.772 | met on the schematic |
+| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.0183 | % | tt sample 3 | 0.01586 | 0.0183 | met on the schematic |
+| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 12.412 | mV | tt sample 10 | 0.3421 | 12.412 | met on the schematic |
 <!-- results: end -->
 
 Rows that are not met, and parts of the specification not built yet, are in
@@ -128,49 +133,53 @@ failed is on the pending list. `.ci/run` installs what it needs and runs `make t
 ## Block budgets
 
 Budgets are from the architecture. Measured values are at tt with reltol 1e-5, each printed
-by the bench named in the whole run of the Results (`signoff run signoff/mosh.toml` on
-commit d1fb911): the sampling network is the extraction of the drawn core (capacitance
-only), every other block the schematic with estimated wire loads. Noise figures are
-estimates from .noise.
+by the bench named in the whole run of the Results: the sampling network is the extraction
+of the drawn core (capacitance only), every other block the schematic with estimated wire
+loads. Noise figures are estimates from .noise.
 
 | quantity | budget | measured | run |
 |---|---|---|---|
-| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 16.71 uA | supply |
-| of which drawn from VCM (VCMI divider and the switched charge of Cs) | - | 1.04 uA | supply |
+| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 16.70 uA | supply |
+| of which drawn from VCM (VCMI divider and the switched charge of Cs) | - | 0.99 uA | supply |
 | OTA current | 12.0 uA | 11.74 uA | loop (op) |
 | bias current, IBIAS excluded | 3.0 uA | 2.63 uA | loop (op) |
 | CMFB current | 0.2 uA | 0.00 uA | loop (op) |
-| clock generator, switch gates included | 1.0 uA | 0.29 uA | clock (replica) |
-| OTA DC gain at VCM | >= 72 dB | 75.8 dB | loop |
-| feedback factor beta in hold, extracted core (schematic: 0.934) | - | 0.911 | loop |
-| gain term 1/(A beta) | - | 0.0178 % | loop |
-| loop unity-gain frequency, hold | >= 3 MHz GBW | 2.56 MHz, lowered by the OTA's 1 pF output loads for noise (doc/failures.md); settling 0 mV at every corner | loop |
+| clock generator, switch gates included | 1.0 uA | 0.28 uA | clock (replica) |
+| OTA DC gain at VCM | >= 72 dB | 75.5 dB | loop |
+| feedback factor beta in hold, extracted core (schematic: 0.934) | - | 0.929 | loop |
+| gain term 1/(A beta) | - | 0.0175 % | dc |
+| loop unity-gain frequency, hold | >= 3 MHz GBW | 2.64 MHz, lowered by the OTA's 1 pF output loads for noise (doc/failures.md); settling 0 mV at every corner | loop |
 | phase margin, differential, hold | >= 65 deg target | 86.8 deg | loop |
-| phase margin, common mode, hold / track | >= 65 deg target | 89.2 / 88.7 deg | loop |
-| smallest saturation margin in the OTA | >= 50 mV | 91 mV | loop (op) |
-| early gap t_e | 1-15 ns | 3.88 ns | clock |
-| non-overlap t_no | >= 1 ns | 4.94 ns | clock |
+| phase margin, common mode, hold / track | >= 65 deg target | 89.1 / 88.6 deg | loop |
+| smallest saturation margin in the OTA, outputs at VCM | >= 50 mV | 71 mV (56 mV at ff_cold and at ss_cold) | loop (op) |
+| the same with +-0.62 V held at the output | >= 50 mV | 70 mV (54 mV at ss_hot) | swing |
+| early gap t_e | 1-15 ns | 3.90 ns | clock |
+| non-overlap t_no | >= 1 ns | 4.92 ns | clock |
 | hold window | >= 2.45 us | 2.49 us | clock |
-| S1 on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 312 / 69 Ohm | ron |
-| S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.36 / 8.29 kOhm | ron |
-| VCMI | 0.42-0.52 V | 0.478 V | sum |
+| input switch (S1 with Msw) on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 66.7 / 2.2 Ohm (73.3 / 10.0 Ohm at ss_cold) | ron |
+| Msw's lowest VGS in track | >= 0.8 VDD | 0.868 VDD (0.855 VDD at ff_cold) | boot |
+| S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.37 / 8.29 kOhm | ron |
+| VCMI | 0.42-0.52 V | 0.500 V | sum |
 | lowest SUMx at +-0.66 V | >= 150 mV | 213 mV | sum |
-| output common mode against VCM | <= 30 mV | 5.2 mV | function |
-| sampled noise, kT/C, 2kT/(beta Cs) | 65 uV at 125 C | 53.9 uV (58.5 uV at ss_hot) | model |
-| sampled noise, OTA in hold | <= 80 uV | 87.7 uV (95.8 uV at ss_hot) | model |
-| sampled noise, total | <= 103 uV (stretch limit 120) | 102.9 uV (112.3 uV at ss_hot) | model |
-| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 94.1 dB at tt, 70.8 dB at ss_cold (model bench on 9816f1b) | model |
+| output common mode against VCM | <= 30 mV | 4.9 mV | function |
+| sampled noise, kT/C, 2kT/(beta Cs) | 65 uV at 125 C | 54.3 uV (58.9 uV at ss_hot) | model |
+| sampled noise, OTA in hold | <= 80 uV | 87.2 uV (95.4 uV at ss_hot) | model |
+| sampled noise, total | <= 103 uV (stretch limit 120) | 102.7 uV (112.1 uV at ss_hot) | model |
+| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 104.8 dB at tt, 99.2 dB at ss_cold | model |
 
 The drawn core (doc/layout.md; `make layout`, extraction by `signoff extract
 signoff/core.toml mosh_sampler` and `python3 layout/core_caps.py`):
 
 | quantity | budget | extracted |
 |---|---|---|
-| core outline | within 130 x 100 um | 104.92 x 82.52 um, 8658 um2 |
-| Cs a side, MIM units and the wiring in parallel with them | 3 pF | 3133.7 fF |
-| capacitance at SUMx besides Cs (40.0 fF of it to the other SUMx) | - | 52.9 fF |
-| capacitance at BPx besides Cs | - | 76.6 fF |
-| SUMx to OUTx, same side / cross side | as small as drawn (1 fF is -0.033 % of gain) | none extracted / none extracted |
+| core outline, bootstrapped switches and boot capacitors included | within 130 x 100 um | 112.85 x 82.52 um, 9312 um2 |
+| Cs a side, MIM units and the wiring in parallel with them | 3 pF | 3019.5 fF (3133.7 fF before met4 was cut to straps) |
+| capacitance at SUMx besides Cs (1.5 fF of it to the other SUMx) | - | 17.4 fF (52.9 fF, 40.0 fF to the other SUMx, before) |
+| capacitance at BPx besides Cs | - | 79.5 fF |
+| SUMx to OUTx, same side / cross side | as small as drawn (1 fF is -0.033 % of gain) | 0.013 fF / none extracted |
+| PH1E to VCMI | - | 0.61 fF (28.4 fF before the VSS rail between them) |
+| Cb a side | 400 fF | 401.2 fF |
+| antenna (Magic's antennacheck, `make antenna`) | no violation | 0 violations over 92 devices |
 
 ## The technique, measured
 
@@ -181,15 +190,63 @@ over -0.6, 0 and +0.6 V as:
 
 | S3 driven by | order at the sampling edge | held error |
 |---|---|---|
-| PH1E (the design) | S3, then S1's NMOS, then S1's PMOS | 0.106 mV |
-| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS, then S1's PMOS | 0.0105 mV |
-| PH2B (planted fault `summing_switch_last`) | both halves of S1, then S3: top-plate sampling | 14.10 mV |
+| PH1E (the design) | S3, then S1's NMOS and Msw, then S1's PMOS | 0.106 mV |
+| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS and Msw, then S1's PMOS | 0.071 mV |
+| PH2B (planted fault `summing_switch_last`) | both halves of S1 and Msw, then S3: top-plate sampling | 4.82 mV |
 
 With S3 on PH1 the bottom plate is still released last, by S1's PMOS half, so the held error
-stays small; it even falls, because the NMOS half's charge adds about +0.016 % of gain,
-opposite to the OTA's 1/(A beta) term. That fault is not caught and stays on the pending
-list as a miss. With S3 on PH2B the signal-dependent charge of S1 lands on the sample, and
-function_tt fails by a factor of six.
+stays small; it even falls, because the NMOS side's charge adds gain opposite to the OTA's
+1/(A beta) term. That fault is not caught and stays on the pending list as a miss. With S3
+on PH2B the signal-dependent charge of the input switches lands on the sample, and
+function_tt fails by a factor of two. Msw's own charge is nearly independent of the signal,
+since its gate drive is, so the held error of that fault is smaller than with the gate alone
+(14.10 mV on d1fb911), which is why the gate stays beside it.
+
+## The bootstrapped input switch
+
+At 1.62 V and -40 C both devices of the transmission gate S1 are weak in mid-range, so its
+resistance peaked there (587 Ohm peak to edge over 0.6-1.2 V a side at ss_cold) and set the
+low-supply distortion. Each side now has a bootstrapped NMOS, Msw (W/L = 10/0.15 lvt), in
+parallel with S1. In hold a 400 fF boot capacitor Cb is charged to VDD; in track it is put
+between the input and Msw's gate, so the gate follows the input at about 0.9 VDD above it.
+S1 stays: its charge is what the ordering faults act on, and it keeps the input connected
+if the clock stops in track and the boosted gate leaks away. The circuit, its bench and the
+voltage across its devices are in doc/boot.md.
+
+The figures below are from the whole run named in Results (extracted core); the gate alone
+is the circuit before the switch, from the whole run on d1fb911 (Ron) and the model bench on
+9816f1b (SNDR), both on its extracted core.
+
+| figure, 0.6-1.2 V a side | gate alone tt | gate alone ss_cold | with Msw tt | with Msw ss_cold | with Msw ss_hot | with Msw ff_cold |
+|---|---|---|---|---|---|---|
+| Msw's lowest VGS in track, +-0.66 V | - | - | 0.868 VDD | 0.881 VDD | 0.870 VDD | 0.855 VDD |
+| input switch on-resistance, mean | 312 Ohm | 568 Ohm | 66.7 Ohm | 73.3 Ohm | 110.7 Ohm | 43.4 Ohm |
+| the same, peak to edge | 68.9 Ohm | 587 Ohm | 2.2 Ohm | 10.0 Ohm | 9.7 Ohm | 0.7 Ohm |
+| model SNDR without noise, 0.6 V peak, 95 kHz | 94.09 dB | 70.79 dB | 104.78 dB | 99.23 dB | 99.11 dB | 105.28 dB |
+| model HD3 | | -71 dBc | -104.79 dBc | -99.51 dBc | -99.22 dBc | -105.29 dBc |
+
+The low-supply distortion falls by 28 dB, and the SNDR is now set by the sampled noise at
+every corner (sndr row: 71.69 dB worst, ss_hot). The same tone through the whole
+circuit on transistors (`make sine`, doc/sine.md) gives 103.98 dB without noise at tt and
+95.83 dB at ss_cold against the gate alone's 71.03 dB there; the model reads 0.8 dB and
+3.4 dB higher, and the gap at ss_cold, outside the 2 dB the two are held to, is on the
+pending list.
+
+The voltage across the bootstrap's devices is judged by the row boot_stress, which is not
+met: when PH1 falls, the off stack's upper NMOS stands across up to 1.36 VDD (ss_cold) for
+about 2 ns while the boosted gate comes down. Every steady state stays within VDD. Three
+recorded attempts removed the steady overstress and a dip of the boot capacitor's bottom
+plate below VSS but not this edge, which belongs to the topology (doc/boot.md); the row is on
+the pending list with that figure.
+
+The range at 1.62 V (doc/range.md) is the widest differential peak at which the model's SNDR
+stays at 60 dB or more, the summing node stays 150 mV above VSS at 10 % over it, and every
+OTA device keeps 50 mV of saturation margin. It was 0.58 V before the switch, bound by the
+OTA's PMOS cascode at ss_hot. With VCMI raised to 10/18 of VCM (0.5 V) and the PMOS cascode
+bias's triode device shortened from 8 to 7 um it is 0.62 V, still bound there; the summing
+node would allow 0.73 V at ss_cold. The +-0.8 V target is not reached and is on the pending
+list. Rows at 0.62 V hold the three conditions at every corner (range_sndr,
+range_sum_floor, range_ota_swing).
 
 ## Held error against input
 
@@ -202,18 +259,20 @@ and the bending at the ends at low supply and high temperature.
 ## Error model and datasheet
 
 The error and noise model (doc/model.md) predicts each held sample from the input and its
-slope: tracking through the 1 kOhm source and S1's Ron(v), the hold loop's gain curve,
-the SUMx-to-OUTx coupling, the offset at zero input, settling, and the sampled noise. Its
-`model` bench runs the block simulations it needs at each corner (model/decks/) and prints
-the SNDR of the 95.117 kHz test tone over 1024 coherent samples. At the worst corner,
-ss_cold, the model gives 69.00 dB, of which distortion alone 70.79 dB, against the
-specification's 60 dB (model bench at every corner on 9816f1b). The same tone through the
-whole circuit on transistors (`make sine`, doc/sine.md) gives 71.03 dB there without noise,
-within 0.5 dB of the model's distortion at tt, ss_cold and ss_hot. The `agree` bench puts the model beside the
-dc bench's transistors at tt: 4.82 uV apart at most over the 17 levels (limit 100 uV).
-The planted slip s1p_one_finger (S1's PMOS with one finger of twelve, drawn and in the
-schematic) takes the model's SNDR to 55.74 dB at ss_cold and is caught (the faults group
-of the run in Results).
+slope: tracking through the 1 kOhm source and the input switch's Ron(v), the hold loop's
+gain curve, the SUMx-to-OUTx coupling, the offset at zero input, settling, and the sampled
+noise. Its `model` bench runs the block simulations it needs at each corner (the ron bench's
+transient, which charges the boot capacitor, and model/decks/) and prints the SNDR of the
+95.117 kHz test tone over 1024 coherent samples. At the worst corner, ss_hot, the model gives
+71.69 dB against the specification's 60 dB, set by the sampled noise; distortion alone is
+99.1 dB or better at every corner. The `agree` bench puts the model beside the dc bench's
+transistors at tt: 8.52 uV apart at most over the 17 levels (limit 100 uV).
+
+The planted slip s1p_one_finger (S1's PMOS with one finger of twelve) took the model's SNDR to
+55.74 dB at ss_cold with the gate alone; with Msw beside it the SNDR does not move (74.04 dB),
+so it is no longer caught and is a listed miss. The bootstrap's own slip boot_plate_on_vss
+(Cb's bottom plate on VSS) takes Msw's VGS from 0.88 VDD to below zero at +0.66 V at ss_cold
+and is caught by boot_vgs.
 
 doc/datasheet.md gives the key parameters over the corners, the interface, the phases, the
 rule for the SAR, the restart after a clock stop and the plots.

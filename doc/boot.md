@@ -63,7 +63,15 @@ drain, gate and source. A device added to the bootstrap must be added to that li
 
 ## Results
 
-RESULTS_TABLE
+Extracted core (sampler from its drawn layout), clean-clone run of commit 1774174 with
+`bash .ci/run`, 2026-12-24, reltol 1e-5, nominal devices.
+
+| corner | VDD | lowest VGS | vgs_min_ratio | stress_ratio | at | stress_quiet_ratio | over_vdd_ns | highest gate | lowest bottom plate |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 V | 1.563 V | 0.868 | 1.231 | xoffan VDS | 1.000 | 3.7 | 2.94 V | -0.007 V |
+| ss_cold | 1.62 V | 1.426 V | 0.881 | 1.356 | xoffan VDS | 1.000 | 5.6 | 2.75 V | -0.007 V |
+| ss_hot | 1.62 V | 1.409 V | 0.870 | 1.351 | xoffan VDS | 1.000 | 5.0 | 2.76 V | -0.006 V |
+| ff_cold | 1.98 V | 1.693 V | 0.855 | 1.143 | xchgp VGS | 1.000 | 3.3 | 3.08 V | -0.008 V |
 
 VGS holds above 0.85 VDD on the extracted core at every corner, against 0.92 VDD on the
 schematic: the extracted wiring at GATEx (9.4 fF) adds to the fixed part of the gate's load.
@@ -76,8 +84,9 @@ The row boot_stress is not met. One effect is left, at the end of each track. Wh
 the lower NMOS of the off stack pulls OFFMx to VSS while GATEx still stands near INx + 0.9 VDD.
 The upper NMOS (xoffa), whose gate is at VDD, conducts only once its source is below VDD - Vth,
 so it holds GATEx - (VDD - Vth) or more across drain and source until GATEx has fallen below
-2 VDD - Vth. That is the largest figure at every corner, and it lasts about 2 ns at each
-turn-off (over_vdd_ns counts three). The classic arrangement has the same transient. Every
+2 VDD - Vth. That is the largest figure at three corners, and it lasts about 2 ns at each
+turn-off (over_vdd_ns counts three). At ff_cold the largest is the charger PMOS's
+gate-source voltage at the same edge, as GATEx falls faster than the top plate. The classic arrangement has the same transient. Every
 steady state stays within VDD (stress_quiet_ratio, which leaves out 50 ns after each edge, is
 1.000 at every corner).
 

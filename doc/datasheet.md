@@ -28,45 +28,42 @@ clock generator that makes the early phase.
 
 Min and max are over the four corners of the specification (tt at 1.8 V and 27 C; ss at
 1.62 V and -40 C; ss at 1.62 V and 125 C; ff at 1.98 V and -40 C), and typ is the value at
-tt. Every figure comes from one run, `signoff run signoff/mosh.toml` on commit d1fb911
-(2026-12-24, reltol 1e-5), unless its row says otherwise. Transistor figures simulate the
-sampling network from the extraction of its drawn layout (Magic, capacitance only) and the
-OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated
-wire loads. Model figures come from the error model (Error and noise model), whose
-parameters the model bench takes from block simulations at the same corner. Run M is the
-model bench alone at the four corners after its tracking term was mended, `signoff sim
-signoff/mosh.toml model --corner tt,ss_cold,ss_hot,ff_cold` on commit 9816f1b; its noise
-figures are those of the whole run. The clean-clone run of `bash .ci/run` on commit a5a9709
-gave every figure of this table again (the README's Results).
+tt. Every figure comes from one run, the clean-clone run of `bash .ci/run` on commit 515ecf7
+(2026-12-24, reltol 1e-5, the README's Results), unless its row says otherwise. Transistor
+figures simulate the sampling network, bootstrapped switches included, from the extraction of
+its drawn layout (Magic, capacitance only) and the OTA, CMFB, bias and clock generator from the
+schematic with junction areas and estimated wire loads. Model figures come from the error model
+(Error and noise model), whose parameters the model bench takes from block simulations at the
+same corner.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Held error, \|held - input\| | -0.6, 0 and +0.6 V differential, end of hold; the specification's limit 2.3 mV | 0.1052 | 0.106 | 0.1247 | mV | transistors, function bench |
-| Held error after power-up | +0.6 V, the hold ending 100 us after a 10 us supply ramp | 0.1053 | 0.106 | 0.1234 | mV | transistors, startup bench |
-| Residual after a straight line | 17 DC levels across +-0.6 V differential; the specification's limit 300 uV | 1.22 | 1.22 | 7.06 | uV | transistors, dc bench |
-| Gain error before trim | slope of that line less one; the specification's limit 0.2 % | -0.01938 | -0.01747 | -0.01714 | % | transistors, dc bench |
-| Input-referred offset, sigma | before trim, 30 fixed-seed mismatch samples at tt; the specification's limit 4 mV | | 2.38 | | mV | transistors, offset bench |
+| Held error, \|held - input\| | -0.6, 0 and +0.6 V differential, end of hold; the specification's limit 2.3 mV | 0.1063 | 0.1063 | 0.127 | mV | transistors, function bench |
+| Held error after power-up | +0.6 V, the hold ending 100 us after a 10 us supply ramp | 0.103 | 0.103 | 0.1271 | mV | transistors, startup bench |
+| Residual after a straight line | 17 DC levels across +-0.6 V differential; the specification's limit 300 uV | 1.26 | 1.26 | 7.75 | uV | transistors, dc bench |
+| Gain error before trim | slope of that line less one; the specification's limit 0.2 % | -0.01987 | -0.01751 | -0.01751 | % | transistors, dc bench |
+| Input-referred offset, sigma | before trim, 30 fixed-seed mismatch samples at tt; the specification's limit 4 mV |  | 1.79 | 
 | Settling error | end of a 2.5 us hold after a -0.6 to +0.6 V step; the specification's limit 0.6 mV | 0 | 0 | 0.0001 | mV | transistors, step bench |
-| Droop | over a 2.5 us hold at 125 C, +0.6 V held; the specification's stretch limit 0.3 mV | 0.025 | 0.025 | 0.075 | uV | transistors, droop bench |
-| SNDR | 0.6 V peak differential, 95.117 kHz, 1 kOhm source, 1024 coherent samples, noise included; the specification's limit 60 dB at the worst corner | 69.00 | 72.39 | 73.10 | dB | model, model bench, run M |
-| SNDR without noise | the same tone, distortion and settling only | 70.79 | 94.09 | 103.39 | dB | model, model bench, run M |
-| Sampled noise, rms differential, input-referred (estimate from .noise) | kT/C and the OTA's noise in hold; the specification's stretch limit 120 uV | 85.82 | 102.91 | 112.28 | uV | model, model bench |
-| Model against transistors | largest \|difference of held error\| over the 17 DC levels, tt; the specification's limit 100 uV | | 4.82 | | uV | model and transistors, agree bench |
-| Supply current | whole periods at 200 kS/s, bias current, clock generator and the current from VCM included, tt; the specification's limit 25 uA | | 16.71 | | uA | transistors, supply bench |
-| Current drawn from VCM | included in the supply current above | | 1.04 | | uA | transistors, supply bench |
-| OTA DC gain | outputs at VCM | 75.05 | 75.78 | 75.88 | dB | loop bench |
-| Feedback factor beta | hold, Cs against everything at the summing node | 0.9039 | 0.9111 | 0.9235 | | loop bench |
-| Hold loop crossover | differential, SAR load and CMFB capacitors | 2.04 | 2.56 | 3.29 | MHz | loop bench |
-| Hold loop phase margin | as above; the specification's limit 55 deg | 86.46 | 86.84 | 86.84 | deg | loop bench |
-| Common-mode loop phase margin | hold / track, each judged | 88.32 | 89.21 / 88.70 | 89.41 | deg | loop bench |
-| Output common mode against VCM | track | 0.95 | 5.23 | 7.65 | mV | transistors, function bench |
-| S1 on-resistance, mean | 0.6-1.2 V a side | 189 | 312 | 568 | Ohm | extracted sampler, ron bench |
-| S1 on-resistance, peak to edge | 0.6-1.2 V a side | 7.8 | 68.9 | 587 | Ohm | extracted sampler, ron bench |
-| S2 on-resistance, highest | 0.6-1.2 V | 876 | 1456 | 3906 | Ohm | extracted sampler, ron bench |
+| Droop | over a 2.5 us hold at 125 C, +0.6 V held; the specification's stretch limit 0.3 mV | 0 | 0 | 0.05 | uV | transistors, droop bench |
+| SNDR | 0.6 V peak differential, 95.117 kHz, 1 kOhm source, 1024 coherent samples, noise included; the specification's limit 60 dB at the worst corner | 71.69 | 72.47 | 74.04 | dB | model, model bench |
+| SNDR without noise | the same tone, distortion and settling only | 99.11 | 104.78 | 105.28 | dB | model, model bench |
+| Sampled noise, rms differential, input-referred (estimate from .noise) | kT/C and the OTA's noise in hold; the specification's stretch limit 120 uV | 85.58 | 102.70 | 112.11 | uV | model, model bench |
+| Model against transistors | largest \|difference of held error\| over the 17 DC levels, tt; the specification's limit 100 uV |  | 8.52 | 
+| Supply current | whole periods at 200 kS/s, bias current, clock generator and the current from VCM included, tt; the specification's limit 25 uA |  | 16.70 | 
+| Current drawn from VCM | included in the supply current above |  | 0.99 | 
+| OTA DC gain | outputs at VCM | 74.77 | 75.51 | 75.51 | dB | loop bench |
+| Feedback factor beta | hold, Cs against everything at the summing node | 0.9234 | 0.9288 | 0.9402 | | loop bench |
+| Hold loop crossover | differential, SAR load and CMFB capacitors | 2.10 | 2.64 | 3.41 | MHz | loop bench |
+| Hold loop phase margin | as above; the specification's limit 55 deg | 86.52 | 86.80 | 86.80 | deg | loop bench |
+| Common-mode loop phase margin | hold / track, each judged | 88.21 | 89.15 / 88.62 | 89.38 | deg | loop bench |
+| Output common mode against VCM | track | 0.71 | 4.91 | 7.22 | mV | transistors, function bench |
+| Input switch (S1 and Msw) on-resistance, mean | 0.6-1.2 V a side | 43.4 | 66.7 | 110.7 | Ohm | extracted sampler, ron bench |
+| Input switch on-resistance, peak to edge | 0.6-1.2 V a side | 0.67 | 2.16 | 10.05 | Ohm | extracted sampler, ron bench |
+| S2 on-resistance, highest | 0.6-1.2 V | 878 | 1459 | 3914 | Ohm | extracted sampler, ron bench |
 | S4 on-resistance | at VCM | 4.36 | 8.29 | 22.5 | kOhm | extracted sampler, ron bench |
-| Cs | one side, with its fringe to the bottom plate | 2.774 | 3.131 | 3.509 | pF | extracted sampler, model bench (track deck) |
-| VCMI, the OTA's input common mode | from VCM by a resistor ratio | 0.4778 | 0.4785 | 0.4797 | V | sum bench |
-| Lowest summing-node voltage | +-0.66 V differential, 10 % over full scale | 204 | 213 | 217 | mV | transistors, sum bench |
+| Cs | one side, with its fringe to the bottom plate | 2.665 | 3.022 | 3.401 | pF | extracted sampler, model bench (ron transient) |
+| VCMI, the OTA's input common mode | from VCM by a resistor ratio | 0.5001 | 0.5003 | 0.5012 | V | sum bench |
+| Lowest summing-node voltage | +-0.66 V differential, 10 % over full scale | 210 | 213 | 215 | mV | transistors, sum bench |
 
 The gain error is negative at every corner (the held output falls short of the input by
 1/(A beta)), and the table gives its signed value; the specification's row judges its
@@ -84,7 +81,31 @@ Pins in the order of the subcircuit mosh_top:
 | OUTP, OUTN | out | VCM +- 0.3 V a side | held output into the SAR array, 2 pF a side; valid while CLK is low |
 | CLK | in | CMOS, 200 kHz, 50 % | high is track, the falling edge is the sampling instant |
 | IBIAS | in | 1.0 uA | bias current, flowing into the pin from the supply side |
-| VCM | in | 0.9 V | common-mode reference of input and output; loaded by the VCMI divider and Cs's switched charge, 1.04 uA at tt (supply bench) |
+| VCM | in | 0.9 V | common-mode reference of input and output; loaded by the VCMI divider and Cs's switched charge, 0.99 uA at tt (supply bench) |
+
+## Input switch
+
+Each side's input switch is the transmission gate S1 with a bootstrapped NMOS, Msw, beside
+it. Msw's gate is lifted in each track by a 400 fF boot capacitor that was charged to VDD in
+the hold before, so its drive stays near 0.9 VDD over the whole input range and its
+resistance is low and nearly flat. Msw opens at PH1's fall, after PH1E, so the sampling
+instant is unchanged. If the clock stops in track, the boosted gate leaks at 125 C and Msw
+opens within about a millisecond; S1 carries the input alone then, and the first sample after
+the restart is good (Restart after a clock stop).
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Msw's lowest VGS in track | -0.66, 0 and +0.66 V differential, last 2 us of track | 0.855 | 0.868 | 0.881 | VDD | extracted sampler, boot bench |
+| Largest voltage across a bootstrap device | over whole periods at +-0.66 V, edges included; the project's row asks at most 1 VDD and is not met | 1.143 | 1.231 | 1.356 | VDD | extracted sampler, boot bench |
+| The same, 50 ns after each edge on | steady states | 1.000 | 1.000 | 1.000 | VDD | extracted sampler, boot bench |
+| Input switch on-resistance, mean | 0.6-1.2 V a side | 43.4 | 66.7 | 110.7 | Ohm | extracted sampler, ron bench |
+| The same, peak to edge | 0.6-1.2 V a side | 0.67 | 2.16 | 10.05 | Ohm | extracted sampler, ron bench |
+| SNDR without noise | 0.6 V peak, 95.117 kHz | 99.11 | 104.78 | 105.28 | dB | model, model bench |
+| Widest input peak at 1.62 V | model SNDR >= 60 dB, summing node >= 150 mV at 10 % over, OTA saturated by >= 50 mV | | 0.62 | | V | ss_cold and ss_hot, `make range` on e23b42c (doc/range.md) |
+
+Before the switch the gate alone gave a mean of 568 Ohm and 587 Ohm peak to edge at ss_cold,
+and 70.79 dB without noise there (model bench on 9816f1b). Above the widest peak the OTA's
+PMOS cascode on the high output leaves saturation first, at ss_hot.
 
 ## Block ports
 
@@ -147,11 +168,11 @@ clock generator with estimated wire loads):
 
 | Interval | Definition | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| Early gap t_e | PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising | 2.40 | 3.88 | 6.38 | 1 to 15 | ns |
-| Non-overlap t_no | later of PH1 10 % and PH1B 90 % to the earlier of PH2 10 % rising and PH2B 90 % falling, and the same at the other edge with PH1E | 2.99 | 4.94 | 8.38 | at least 1 | ns |
+| Early gap t_e | PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising | 2.41 | 3.90 | 6.41 | 1 to 15 | ns |
+| Non-overlap t_no | later of PH1 10 % and PH1B 90 % to the earlier of PH2 10 % rising and PH2B 90 % falling, and the same at the other edge with PH1E | 2.98 | 4.92 | 8.36 | at least 1 | ns |
 | Hold window | PH2 above 90 % in one hold | 2.483 | 2.489 | 2.493 | at least 2.45 | us |
 | Output valid | CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising) | 0.15 | 0.20 | 0.28 | at least 0 | ns |
-| Output reset | CLK 50 % rising to S4 starting to short the outputs (PH1 10 % rising or PH1B 90 % falling) | 5.83 | 9.20 | 15.33 | - | ns |
+| Output reset | CLK 50 % rising to S4 starting to short the outputs (PH1 10 % rising or PH1B 90 % falling) | 5.79 | 9.14 | 15.25 | - | ns |
 
 ## Interface to the SAR
 
@@ -217,25 +238,27 @@ integral starts a decade lower.
 
 | Noise term (estimate from .noise) | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| kT/C, 2kT/(beta Cs) | 44.57 | 53.90 | 58.49 | uV rms |
-| OTA, CMFB and bias in hold | 73.34 | 87.67 | 95.84 | uV rms |
-| Total, input-referred (estimate from .noise) | 85.82 | 102.91 | 112.28 | uV rms |
-| Move of the total when the integral starts a decade lower | 0.37 | 0.40 | 0.43 | uV |
+| kT/C, 2kT/(beta Cs) | 44.87 | 54.34 | 58.89 | uV rms |
+| OTA, CMFB and bias in hold | 72.87 | 87.15 | 95.40 | uV rms |
+| Total, input-referred (estimate from .noise) | 85.58 | 102.70 | 112.11 | uV rms |
 
 ## The model against the transistors
 
 The test tone was also run through the whole circuit on transistors, 1024 coherent samples
 after 12 warm-up periods, by `make sine` (doc/sine.md). A transient has no device noise, so
-its SNDR is set beside the model's SNDR without noise at the same corners.
+its SNDR is set beside the model's SNDR without noise at the same corners. With the
+bootstrapped switch the transistors ran at tt and ss_cold only (commit e23b42c, the circuit
+of the Results); the model's figures are those of the Results' run.
 
 | Corner | Transistors, SNDR without noise | HD3 | Model, SNDR without noise | HD3 | Difference |
 |---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 94.33 dB | -94.48 dBc | 94.09 dB | -94.20 dBc | 0.24 dB |
-| ss_cold (1.62 V, -40 C), the worst | 71.03 dB | -71.25 dBc | 70.79 dB | -71.01 dBc | 0.24 dB |
-| ss_hot (1.62 V, 125 C) | 86.84 dB | -87.00 dBc | 86.33 dB | -86.46 dBc | 0.51 dB |
+| tt (1.8 V, 27 C) | 103.98 dB | -104.08 dBc | 104.78 dB | -104.79 dBc | 0.80 dB |
+| ss_cold (1.62 V, -40 C) | 95.83 dB | -96.04 dBc | 99.23 dB | -99.51 dBc | 3.40 dB |
 
-The model's figures are from run M. Third-order distortion from the input switch's
-resistance and the bottom plate's junctions sets both at every corner.
+At ss_cold the model reads 3.4 dB better than the transistors, outside the 2 dB they are
+held to; the cause was not found and the gap is on the pending list. With the gate alone
+(before the switch) the two agreed within 0.5 dB at tt, ss_cold and ss_hot (71.03 dB on
+transistors and 70.79 dB from the model at ss_cold).
 
 ## Plots
 
@@ -244,30 +267,33 @@ resistance and the bottom plate's junctions sets both at every corner.
 Held error against input at 17 DC levels, every corner and crossing, with the residual
 after the straight line and the mismatch samples at tt. Transistors, sampler from its
 extraction. Generated by scripts/held_error.py from the whole run on d1fb911 and from the
-crossings run on the same commit (Held error against input).
+crossings run on the same commit (Held error against input), before the bootstrapped switch;
+not made again since.
 
-![S1 on-resistance](plots/s1_ron.png)
+![input switch on-resistance](plots/s1_ron.png)
 
-S1's on-resistance against input level a side at every corner, with the 0.6-1.2 V input
-range shaded. The sampler is the extraction of its drawn layout; the sweep is the model
-bench's track deck. Generated by scripts/datasheet_plots.py from run M.
+The input switch's on-resistance (S1 with Msw beside it) against input level a side at every
+corner, with the 0.6-1.2 V input range shaded. The sampler is the extraction of its drawn
+layout; the sweep is the ron transient that the model bench runs. Generated by
+scripts/datasheet_plots.py from the Results' run.
 
 ![hold loop gain](plots/hold_loop.png)
 
 Loop gain of the hold configuration at every corner, magnitude and phase, with the
 crossover marked and the phase margin in the legend. Extracted sampler, OTA, CMFB and bias
 from the schematic with estimated wire loads, SAR load included; the model bench's hold deck.
-Generated by scripts/datasheet_plots.py from run M.
+Generated by scripts/datasheet_plots.py from the Results' run.
 
 ![model spectrum](plots/model_spectrum.png)
 
-Spectrum of the model's held record of the test tone at the worst corner, ss_cold, where
-S1's on-resistance varies most: 1024 coherent samples (487 cycles), no window, with the
-noise as an estimate from .noise and without it. Model, with parameters from the block
-simulations at that corner. Generated by scripts/datasheet_plots.py from run M.
+Spectrum of the model's held record of the test tone at the worst corner, ss_hot, where the
+sampled noise is largest: 1024 coherent samples (487 cycles), no window, with the noise as an
+estimate from .noise and without it. Model, with parameters from the block simulations at
+that corner. Generated by scripts/datasheet_plots.py from the Results' run.
 
 ![sampler layout](plots/mosh_sampler_layout.png)
 
-The drawn sampling core, 104.92 x 82.52 um: eight MIM units of Cs in a common-centroid
-array inside dummy strips, P-side switches above and N-side below. Drawn by layout/plot_layout.py
+The drawn sampling core, 112.85 x 82.52 um: eight MIM units of Cs in a common-centroid
+array inside dummy strips, the two boot capacitors to its right, P-side switches and
+bootstrap above and the mirrored N side below, pins on the left edge facing the OTA. Drawn by layout/plot_layout.py
 from the core's GDS (The drawn sampling core).

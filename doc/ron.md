@@ -125,6 +125,21 @@ With Msw beside it, HD3 at ss_cold falls by 29 dB and at ss_hot by 10 dB. At ff_
 gate alone is already flat (11.8 Ohm peak to edge), and the pair moves the SNDR by less
 than 0.2 dB.
 
+The pair as it was built in the end (two more bootstrap devices a side, and the bias with
+VCMI at 10/18 of VCM) was run on its extracted core in the clean-clone run of commit 1774174
+(`bash .ci/run`, 2026-12-24, the ron and model benches of signoff/mosh.toml):
+
+| corner | mean | peak to edge | sndr_distortion_db | hd3_dbc |
+|---|---|---|---|---|
+| tt | 66.7 | 2.2 | 104.78 | -104.79 |
+| ss_cold | 73.3 | 10.0 | 99.23 | -99.51 |
+| ss_hot | 110.7 | 9.7 | 99.11 | -99.22 |
+| ff_cold | 43.4 | 0.7 | 105.28 | -105.29 |
+
+The extracted core reads 2 to 8 Ohm above the schematic's mean in the table above, which has
+the wiring of Msw and S1 to the bottom plate as its likely cause, and the SNDR without noise
+stays within 2 dB of the schematic's.
+
 ## The transient against the AC sweep
 
 On the gate alone, the AC sweep of commit b3f895c (benches/ron.sp there, run as a bench

@@ -100,6 +100,31 @@ varies most over the input range (587 Ohm peak to edge), the term behind the tra
 distortion (DR-6). The model's SNDR with its noise estimate added (69.00 dB at ss_cold in
 run M) is the figure the sndr row judges.
 
+## With the bootstrapped switch
+
+The same bench was run on the circuit with the bootstrapped switch Msw beside S1 (commit
+e23b42c, whose circuit the later commits keep), at tt and ss_cold only:
+`signoff sim long/long.toml sine --corner tt,ss_cold -j 2 --out build/lead/sine`, started
+2026-12-24 16:17 UTC, sampler extracted, reltol 1e-5. The model's figures are those of the
+model bench in the clean-clone run of commit 1774174, the same circuit.
+
+| Figure | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model |
+|---|---|---|---|---|
+| SNDR, noise-free | 103.98 dB | 104.78 dB | 95.83 dB | 99.23 dB |
+| HD3 | -104.08 dBc | -104.79 dBc | -96.04 dBc | -99.51 dBc |
+| HD5 | -131.29 dBc | | -109.41 dBc | |
+| noise and distortion, rms | 2.68 uV | | 6.85 uV | |
+| gain, held tone / input tone | 0.99975 | | 0.99966 | |
+| CPU time of the transient | 4652 s | | 4828 s | |
+
+At ss_cold the switch takes the transistors' SNDR without noise from 71.03 to 95.83 dB. The
+model agrees within 0.8 dB at tt, but at ss_cold it reads 3.4 dB better than the transistors,
+outside the 2 dB that the two are held to. Its tracking term now sees a switch of about 70 Ohm
+behind the 1 kOhm source, so what is left of the distortion comes from the capacitance at the
+bottom plate and input against level and from effects the model leaves out; which one was not
+found in this run. The model was not changed to fit it, and the gap is on the pending list.
+The CPU times are about twice those of the first run because the machine was shared.
+
 ## Checks before the run
 
 The deck was first run short: 16 samples with 7 cycles (`--at samples=16 --at cycles=7`,
@@ -127,4 +152,5 @@ values.
 
 No device noise (the transient has none; the noise is the model's, an estimate from
 .noise), no mismatch, no clock jitter, no SAR kickback, only one tone and one amplitude,
-and not the corner ff_cold of the specification.
+and not the corner ff_cold of the specification. With the bootstrapped switch, ss_hot was not
+run either.
