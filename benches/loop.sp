@@ -81,8 +81,8 @@ let margin[3] = abs(@m.xota.xsinkp1.msky130_fd_pr__nfet_01v8[vds]) - @m.xota.xsi
 let margin[4] = abs(@m.xota.xsinkn1.msky130_fd_pr__nfet_01v8[vds]) - @m.xota.xsinkn1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[5] = abs(@m.xota.xncasp.msky130_fd_pr__nfet_01v8[vds]) - @m.xota.xncasp.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[6] = abs(@m.xota.xncasn.msky130_fd_pr__nfet_01v8[vds]) - @m.xota.xncasn.msky130_fd_pr__nfet_01v8[vdsat]
-let margin[7] = abs(@m.xota.xpcasp.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xpcasp.msky130_fd_pr__pfet_01v8[vdsat]
-let margin[8] = abs(@m.xota.xpcasn.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xpcasn.msky130_fd_pr__pfet_01v8[vdsat]
+let margin[7] = abs(@m.xota.xpcasp1.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xpcasp1.msky130_fd_pr__pfet_01v8[vdsat]
+let margin[8] = abs(@m.xota.xpcasn1.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xpcasn1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[9] = abs(@m.xota.xsrcp1.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xsrcp1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[10] = abs(@m.xota.xsrcn1.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xsrcn1.msky130_fd_pr__pfet_01v8[vdsat]
 let sat_margin_mv = 1e3*minimum(margin)

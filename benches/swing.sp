@@ -4,15 +4,17 @@ MOSH OTA saturation margins with +vpk and -vpk differential held at the output, 
 .include benches/sar_load.spice
 
 * parameters
-* vpk: held differential output; sign: +1 for OUTP above OUTN, -1 below
+* vpk: held differential output; sign: +1 for OUTP above OUTN, -1 below; ibias: the bias
+* current, 1 uA in full power and a quarter of it in the low-rate mode
 .param vcm = 0.9
+.param ibias = 1u
 .param vpk = 0.6
 .param sign = 1
 
 * sources and loads
 Vdd VDD 0 {vdd}
 Vcm VCM 0 {vcm}
-Ibias VDD IBIAS 1u
+Ibias VDD IBIAS {ibias}
 Rsrcp VCM INP 1k
 Rsrcn VCM INN 1k
 xsarp OUTP 0 sar_load
@@ -49,7 +51,7 @@ set num_threads=1
 save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VCMI)
 
 * one unit stands for each group of repeated units, as in the hold loop's margins
-set unit = ( xtail1 xinp xinn xsinkp1 xsinkn1 xncasp xncasn xpcasp xpcasn xsrcp1 xsrcn1 )
+set unit = ( xtail1 xinp xinn xsinkp1 xsinkn1 xncasp xncasn xpcasp1 xpcasn1 xsrcp1 xsrcn1 )
 set model = ( pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 )
 set side = ( pos neg )
 foreach k 1 2

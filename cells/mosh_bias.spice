@@ -13,27 +13,31 @@ xpbp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps
 xpbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascode bias, 1/3 uA from one tail unit
-* diode at the cascodes' density on a triode device, whose Vds becomes the sinks' Vds
-* (0.24-0.40 V over the corners, rising with their Vdsat when hot)
-xpbnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbnc VBNC VBNC NCX VSS sky130_fd_pr__nfet_01v8 w=1.33 l=2 ad=0.39 as=0.39 pd=3.24 ps=3.24
-xnbnt1 NCX VBNC NCY VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnbnt2 NCY VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* NMOS cascode bias, 2/3 uA from two tail units
+* A sink unit at VBN carries 2/3 of its saturated current, so it sits just below its own Vdsat
+* at every corner and current. The long diode on it is some 15 times denser than the cascodes,
+* which adds the margin: the sinks keep 60-100 mV above Vdsat, the NMOS cascodes the rest of
+* the 0.50 V under a low output.
+xpbnc1 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbnc2 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbnc VBNC VBNC NRX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnrep NRX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascode bias, 1/3 uA from three NMOS units in series
-* diode at the PMOS cascodes' density on a triode device: Vsd 0.17-0.26 V for the branch sources
-* L = 7 um, not 8: the high output at ss_hot keeps 50 mV on the PMOS cascode out to a 0.62 V peak
+* PMOS cascode bias, 1/2 uA from two sink units in series
+* Two branch-source units on VBCM, the branch's own gate voltage, carry 3/4 of their saturated
+* current, so they sit just below the sources' Vdsat. The diode on them is high-Vt: its
+* threshold over the cascodes' is the margin, 85-150 mV and the same at a quarter of IBIAS,
+* where a density ratio alone would scale with kT/q and starve the sources when cold.
+xprep1 PRX VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xprep2 PRX VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpbpc VBPC VBPC PRX VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnbpc1 VBPC VBN NPX VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbpc2 NPX VBN NPY VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbpc3 NPY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbpc VBPC VBPC PCX VDD sky130_fd_pr__pfet_01v8 w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24
-xpbpt PCX VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnbpc2 NPX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CMC replica at 1/6 of a branch: sink unit less two tail units, through source unit and cascode
 * VBCM settles where the branch source carries its share, so the CMFB rests with the outputs at VCM
-xprsrc RSRC VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xprcas VBCM VBPC RSRC VDD sky130_fd_pr__pfet_01v8 w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24
+xprsrc RSRC VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xprcas VBCM VBPC RSRC VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xprtail1 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprtail2 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrsink VBCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,10 +77,8 @@ Cw_VBCM VBCM VSS 2f
 Cw_VCMI VCMI VSS 2f
 Cw_RSRC RSRC VSS 2f
 Cw_IBIAS IBIAS VSS 2f
-Cw_NCX NCX VSS 2f
-Cw_PCX PCX VSS 2f
-Cw_NCY NCY VSS 2f
+Cw_NRX NRX VSS 2f
+Cw_PRX PRX VSS 2f
 Cw_NPX NPX VSS 2f
-Cw_NPY NPY VSS 2f
 
 .ends mosh_bias

@@ -1,5 +1,5 @@
 * mosh_ota: folded-cascode fully differential OTA, 12 uA
-* The unit groups xtail, xsinkp/n and xsrcp/n are typed out by cells/mosh_ota_units.py.
+* The unit groups xtail, xsinkp/n, xpcasp/n and xsrcp/n are typed out by cells/mosh_ota_units.py.
 
 .subckt mosh_ota INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VDD VSS
 
@@ -59,26 +59,39 @@ xncasp OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xncasn OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascodes, 2 uA
-* W = 8: weak inversion, Vsd(sat) ~ 0.1 V, so a 1.2 V output keeps 75 mV of margin at ss_cold
-xpcasp OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcasn OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 units of W/L = 16/1, the CMC replica's cascode: deep in weak inversion, Vdsat 66 mV at
+* ss_hot near the 2 kT/q floor, so 120 mV of Vsd holds the high output at 1.30 V
+xpcasp1 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasp2 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasp3 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasp4 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasp5 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasp6 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+xpcasn1 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasn2 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasn3 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasn4 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasn5 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcasn6 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * branch sources on the CMFB control, 2 uA
-* 6 units of W/L = 1.5/2, the replica's unit; W L = 18 um2 of regular Vt (A_VT 5.9 mV um)
-* at gm ~ 0.38 gm1: 0.5 mV input-referred sigma
-xsrcp1 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcp2 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcp3 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcp4 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcp5 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcp6 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 6 units of W/L = 2.5/2, the replica's unit: Vdsat 116 mV at ss_hot, so about 190 mV of Vsd
+* leaves the cascodes their share of the 0.32 V above a 1.30 V output
+* W L = 30 um2 of regular Vt (A_VT 5.9 mV um) at gm ~ 0.4 gm1: 0.5 mV input-referred sigma
+xsrcp1 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcp2 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcp3 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcp4 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcp5 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcp6 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xsrcn1 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcn2 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcn3 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcn4 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcn5 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsrcn6 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsrcn1 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcn2 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcn3 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcn4 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcn5 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsrcn6 SRCN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output load, 1 pF a side (2 fF/um2 x 22.2 um square): it sets the hold loop's noise
 * bandwidth. Without it the sampled noise estimate read 127 uV at ss_hot (stretch 120 uV);

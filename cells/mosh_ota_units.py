@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the repeated unit devices of mosh_ota.spice (tail, folding sinks, branch sources).
+"""Type out the repeated unit devices of mosh_ota.spice (tail, folding sinks, PMOS cascodes, branch sources).
 
 The rest of mosh_ota.spice is hand-written; the unit groups there are this script's output,
 pasted in place. Run it and compare after changing a unit or a count.
@@ -25,8 +25,10 @@ def main():
         group("xtail", 24, "TAIL", "VBP", "VDD", "VDD", PFET, 1, 3),
         group("xsinkp", 6, "FOLDP", "VBN", "VSS", "VSS", NFET, 1, 5),
         group("xsinkn", 6, "FOLDN", "VBN", "VSS", "VSS", NFET, 1, 5),
-        group("xsrcp", 6, "SRCP", "CMC", "VDD", "VDD", PFET, 1.5, 2),
-        group("xsrcn", 6, "SRCN", "CMC", "VDD", "VDD", PFET, 1.5, 2),
+        group("xpcasp", 6, "OUTP", "VBPC", "SRCP", "VDD", PFET, 16, 1),
+        group("xpcasn", 6, "OUTN", "VBPC", "SRCN", "VDD", PFET, 16, 1),
+        group("xsrcp", 6, "SRCP", "CMC", "VDD", "VDD", PFET, 2.5, 2),
+        group("xsrcn", 6, "SRCN", "CMC", "VDD", "VDD", PFET, 2.5, 2),
     ]
     print("\n\n".join("\n".join(lines) for lines in blocks))
 
