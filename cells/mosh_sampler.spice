@@ -34,41 +34,53 @@ xmswp INP GATEP BPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 * Cb = 400 fF (14 x 14 um): C_G ~ 35 fF, C_par ~ 8 fF, so Cb >= 4 C_G + 5 C_par Vin/VDD = 170 fF;
 * VGS = (Cb VDD - C_par Vin) / (Cb + C_G) stays above 0.9 VDD
 xcbp BOOTTP BOOTBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* charger: PMOS, gate on GATEP, well on the boosted plate; an NMOS would reach only 0.95 V at ss_cold
-xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* charger: PMOS, gate on GATEP, well on the boosted plate; an NMOS would reach only 0.95 V at ss_cold.
+* 5 V device: as the gate falls at the end of track the plate is still boosted, so VSG
+* passes VDD. W = 3 um pulls the plate down behind the gate (about 1.05 VDD on xpassp at W = 1)
+xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx
 xbotp BOOTBP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bottom plate onto the input in track; xink on PH1 pulls it up as the boost starts, so it
-* never floats below VSS while Cb shares its charge with the gate
+* bottom plate onto the input in track; xink pulls it up as the boost starts, so it never
+* floats below VSS while Cb shares its charge with the gate
 xinp BOOTBP GATEP INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinkp BOOTBP PH1 INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinkp BOOTBP PH1DP INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass PMOS, boosted plate onto the gate; its gate PASSGP sits at VDD in hold, on the input in track
 xpassp BOOTTP PASSGP GATEP BOOTTP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpupp PASSGP PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PASSGP to the bottom plate: PH1 starts the boost, the boosted gate finishes it above VDD - Vth
-xkickp PASSGP PH1 BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpupp PASSGP PH1DP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PASSGP to the bottom plate: PH1DP starts the boost, the boosted gate finishes it above VDD - Vth
+xkickp PASSGP PH1DP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpgp PASSGP GATEP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* gate to VSS in hold through two NMOS; the upper one's gate at VDD keeps VDS below VDD,
-* and xprep holds their middle at VDD in track, so in track the upper one stands across the
-* boosted gate less VDD, not less VDD - Vth
-xoffap GATEP VDD OFFMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost phase PH1DP, PH1B inverted here. The boost must wait until PH1B has released the
+* gate from the off stack; started on PH1, it lifted the plate while the stack still held
+* the gate at VSS, and xpassp stood 1.17 VDD across drain and source.
+xdlynp PH1DP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlypp PH1DP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* gate to VSS in hold through two NMOS. The upper one is a 5 V device: when PH1B rises it
+* holds the boosted gate less VSS, up to 2.9 V, for a few ns. W/L = 1/0.5: the gate falls below
+* Msw's threshold 2.7 ns before PH2 rises at ff_cold. xprep, an NMOS on PH1, holds the middle
+* near VDD - Vth in track, so the lower one never sits at VDD when PH1B's edge kicks it.
+xoffap GATEP VDD OFFMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffbp OFFMP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprepp OFFMP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprepp VDD PH1 OFFMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Msw N and its bootstrap
 xmswn INN GATEN BPN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbn BOOTTN BOOTBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinn BOOTBN GATEN INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinkn BOOTBN PH1 INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinkn BOOTBN PH1DN INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpassn BOOTTN PASSGN GATEN BOOTTN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpupn PASSGN PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkickn PASSGN PH1 BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpupn PASSGN PH1DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickn PASSGN PH1DN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpgn PASSGN GATEN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlynn PH1DN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlypn PH1DN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffbn OFFMN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprepn OFFMN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprepn VDD PH1 OFFMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S2 P: flip, BPP to OUTP in hold
 * W = 3 / 6 um: 3.7 kOhm at most over 0.6-1.2 V at ss_cold (budget 10 kOhm)
