@@ -54,8 +54,8 @@ xpgp PASSGP GATEP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 * boost phase PH1DP, PH1B inverted here. The boost must wait until PH1B has released the
 * gate from the off stack; started on PH1, it lifted the plate while the stack still held
 * the gate at VSS, and xpassp stood 1.17 VDD across drain and source.
-xdlynp PH1DP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdlypp PH1DP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdlynp PH1DP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlypp PH1DP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate to VSS in hold through two NMOS. The upper one is a 5 V device: when PH1B rises it
 * holds the boosted gate less VSS, up to 2.9 V, for a few ns. W/L = 1/0.5: the gate falls below
@@ -76,8 +76,8 @@ xpassn BOOTTN PASSGN GATEN BOOTTN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xpupn PASSGN PH1DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkickn PASSGN PH1DN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpgn PASSGN GATEN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdlynn PH1DN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdlypn PH1DN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdlynn PH1DN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlypn PH1DN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffbn OFFMN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprepn VDD PH1 OFFMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

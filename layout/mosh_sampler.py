@@ -9,7 +9,7 @@ L = {
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "capm": (89, 44), "m4": (71, 20), "via4": (71, 44),
-    "m5": (72, 20),
+    "m5": (72, 20), "hvi": (75, 20),
 }
 LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -47,7 +47,8 @@ TOP = RAIL_Y0 + (len(RAILS) - 1) * RAIL_P + RAIL_W
 
 # ---------------------------------------------------------------- bootstrap
 BSD = 0.9               # source/drain length: a met1 stub fits beside each gate pad
-TRACKS = {"BOOTT": YB + 1.9, "PASSG": YB + 1.35, "GATE": YB + 0.8, "BOOTB": YB + 0.25}
+TRACKS = {"BOOTT": YB + 1.9, "PASSG": YB + 1.35, "GATE": YB + 0.8, "BOOTB": YB + 0.25,
+          "PH1D": YB - 0.3}
 CB = 14.0
 XC = W + GAP + WD + 1.48          # Cb's capm, its met3 1.2 um from the right dummy's
 YC = YB - 0.6 - CB
@@ -226,14 +227,14 @@ def switch(x0, wf, l, nf, kind, lvt, gate, body):
 
 
 # ---------------------------------------------------------------- bootstrap devices
-def strip(x0, wf, kind, regions, gates, tap):
-    """Minimum-length devices on one diffusion: regions and gates in order, by net.
+def strip(x0, wf, kind, regions, gates, tap, l=0.15):
+    """Devices of one length on one diffusion: regions and gates in order, by net.
 
     Track nets fall on met1 to their met2 track below the row (gates through a poly
     pad below the diffusion), rail nets rise on met2 to their rail (gates through a
-    pad above), IN rises on met1 to bus A, None is left uncontacted.
+    pad above), IN rises on met1 to bus A, None is left uncontacted. tap None draws
+    no tap bar: the substrate is tapped by the neighbours.
     """
-    l = 0.15
     yb = YT - wf
     xe = x0 + len(gates) * l + len(regions) * BSD
     box("diff", x0, yb, xe, YT)
@@ -244,6 +245,7 @@ def strip(x0, wf, kind, regions, gates, tap):
             continue
         lo, hi = contacts(cx, yb, wf)
         if net in TRACKS:
+            box("m1", cx - 0.145, lo, cx + 0.145, hi)
             to_track(cx, hi, net)
         elif net in ("IN", "OFFM"):   # up to bus A, or to the OFFM bus beside it
             box("m1", cx - 0.145, lo, cx + 0.145, YT + 1.5)
@@ -265,13 +267,14 @@ def strip(x0, wf, kind, regions, gates, tap):
             poly_pad(gx, YT + 0.55)
             stack(gx, YT + 0.55, "li", "m1")
             to_rail(gx, YT + 0.55, net)
-    tx = tap_bar(x0 - 0.6, xe + 0.6, kind)
-    if tap in TRACKS:           # a well on a boosted net: down to its track
-        stack(tx, YT + 2.25, "m1", "m2")
-        box("m2", tx - 0.17, TRACKS[tap], tx + 0.17, YT + 2.25)
-        track_x.setdefault(tap, []).append(tx)
-    else:
-        to_rail(tx, YT + 2.25, tap)
+    if tap is not None:
+        tx = tap_bar(x0 - 0.6, xe + 0.6, kind)
+        if tap in TRACKS:           # a well on a boosted net: down to its track
+            stack(tx, YT + 2.25, "m1", "m2")
+            box("m2", tx - 0.17, TRACKS[tap], tx + 0.17, YT + 2.25)
+            track_x.setdefault(tap, []).append(tx)
+        else:
+            to_rail(tx, YT + 2.25, tap)
     if kind == "p":
         box("nwell", x0 - 1.0, yb - 0.4, xe + 1.0, YT + 2.95)
     return xe
@@ -392,13 +395,18 @@ def half(side):
     _, xem = switch(39.5, 2.5, 0.15, 4, "n", True, "GATE", "VSS")
     box("nwell", 10.0, YT - 3.4, 29.35, YT + 2.95)    # S2p and S1p share one well
 
-    # bootstrap: strips on one diffusion each, Cb in the column right of the array
+    # bootstrap: strips on one diffusion each, Cb in the column right of the array.
+    # The 5 V devices (xoffa, xchg) sit together under one HVI, xoffa beside the 1.8 V
+    # NMOS whose taps serve it, xchg's n-well 2 um from the 1.8 V wells to its right.
     offm_x.clear()
-    strip(45.7, 1.0, "n", ["VSS", "BOOTB", "IN", "BOOTB", "IN"], ["PH2", "GATE", "GATE", "PH1"], "VSS")
-    strip(53.0, 0.5, "n", ["PASSG", "BOOTB", "PASSG"], ["PH1", "GATE"], "VSS")
-    strip(58.2, 1.0, "n", ["GATE", "OFFM", "VSS"], ["VDD", "PH1B"], "VSS")
-    strip(64.2, 1.0, "p", ["VDD", "BOOTT", "GATE", "BOOTT"], ["GATE", "PASSG", "PASSG"], "BOOTT")
-    strip(71.7, 1.0, "p", ["PASSG", "VDD", "OFFM"], ["PH1", "PH1B"], "VDD")
+    strip(45.7, 1.0, "n", ["VSS", "BOOTB", "IN", "BOOTB", "IN"], ["PH2", "GATE", "GATE", "PH1D"], "VSS")
+    strip(52.7, 0.5, "n", ["PASSG", "BOOTB", "PASSG"], ["PH1D", "GATE"], "VSS")
+    strip(57.6, 1.0, "n", ["VDD", "OFFM", "VSS", "PH1D"], ["PH1", "PH1B", "PH1B"], "VSS")
+    strip(62.95, 1.0, "n", ["GATE", "OFFM"], ["VDD"], None, l=0.5)
+    strip(66.6, 3.0, "p", ["VDD", "BOOTT"], ["GATE"], "BOOTT", l=0.5)
+    box("hvi", 62.55, YT - 3.5, 70.0, YT + 3.05)
+    strip(72.9, 1.0, "p", ["PASSG", "VDD", "PH1D"], ["PH1D", "PH1B"], "VDD")
+    strip(79.2, 1.0, "p", ["BOOTT", "GATE", "BOOTT"], ["PASSG", "PASSG"], "BOOTT")
     box("m1", min(offm_x) - 0.145, YT + 1.1, max(offm_x) + 0.145, YT + 1.5)
     label("m1", "OFFM" + side, (min(offm_x) + max(offm_x)) / 2, YT + 1.3)
     plate(XC, YC, CB, CB)
