@@ -14,11 +14,14 @@ xcsn2 SUMN BPN sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 xcsn3 SUMN BPN sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 xcsn4 SUMN BPN sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 
-* S1 P: input switch, INP to BPP in track
-* W = 10 um: carries the lower half (0.6-0.9 V), where the PMOS fades; no wider, because its
-* charge lands on the floating BPP when PH1 falls and pulls SUMP down through Cs
+* S1 P: transmission gate beside Msw, INP to BPP in track. Msw carries the input while it is
+* on; S1 carries the whole range whenever Msw is off, for example with the clock stopped in track
+* W = 10 um: the NMOS half takes the lower part of the range. Its channel charge lands on the
+* floating BPP when PH1 falls and moves SUMP through Cs; that charge is what the ordering
+* faults (S3 opening last or late) act on, so it is no wider
 xs1np INP PH1 BPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* W = 30 um: carries the upper half alone at ss_cold; S1 mean 514 Ohm, variation 553 Ohm there
+* W = 30 um: the PMOS half takes the upper part; S1 alone reads 514 Ohm mean and 553 Ohm
+* variation at ss_cold, the figures that hold while Msw is off
 xs1pp INP PH1B BPP VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * S1 N
@@ -35,8 +38,9 @@ xmswp INP GATEP BPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 * VGS = (Cb VDD - C_par Vin) / (Cb + C_G) stays above 0.9 VDD
 xcbp BOOTTP BOOTBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * charger: PMOS, gate on GATEP, well on the boosted plate; an NMOS would reach only 0.95 V at ss_cold.
-* 5 V device: as the gate falls at the end of track the plate is still boosted, so VSG
-* passes VDD. W = 3 um pulls the plate down behind the gate (about 1.05 VDD on xpassp at W = 1)
+* A 5 V device, since its VSG passes VDD while the gate falls under a still boosted plate.
+* W = 3 um brings the plate down behind the gate; at W = 1 um xpassp, across the same two
+* nets, stood 1.28 VDD at ss_cold
 xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx
 xbotp BOOTBP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
