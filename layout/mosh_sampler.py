@@ -6,7 +6,7 @@ import klayout.db as db
 L = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "lvtn": (125, 44), "hvtp": (78, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "capm": (89, 44), "m4": (71, 20), "via4": (71, 44),
     "m5": (72, 20),
@@ -41,7 +41,7 @@ YB = H + 4.8            # lower met1 bus
 YT = YB + 3.9           # top edge of every diffusion
 SD = 0.6
 X3 = 0.0                # S3, over the summing-node exit
-RAILS = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUT"]
+RAILS = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUT", "BP", "FLIP", "FLIPB"]
 RAIL_Y0, RAIL_W, RAIL_P = YT + 3.2, 0.6, 1.1
 TOP = RAIL_Y0 + (len(RAILS) - 1) * RAIL_P + RAIL_W
 
@@ -53,7 +53,7 @@ XC = W + GAP + WD + 1.48          # Cb's capm, its met3 1.2 um from the right du
 YC = YB - 0.6 - CB
 
 # ---------------------------------------------------------------- lines down the right side
-LINES = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUTA", "OUTB"]
+LINES = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUTA", "OUTB", "FLIP", "FLIPB"]
 LINE_X0, LINE_W, LINE_P = XC + CB + 1.02, 0.5, 0.9
 XL = -4.0
 XR = LINE_X0 + (len(LINES) - 1) * LINE_P + LINE_W / 2 + 0.2
@@ -71,6 +71,7 @@ LL = {k: layout.layer(*v) for k, v in LABEL.items()}
 T = db.DCplxTrans()     # transform of the half being drawn
 track_x = {}            # x of every via onto a bootstrap track
 offm_x = []             # x of every region on the off stack's middle node
+hooks = {}              # x of every strap up to a rail, by net
 
 
 def snap(v):
@@ -121,6 +122,7 @@ def line_x(net):
 
 def to_rail(x, y, net):
     """Met2 strap from a via at (x, y) on met1 up to the rail of net."""
+    hooks.setdefault(net, []).append(x)
     stack(x, y, "m1", "m2")
     wire("m2", x, y, x, rail_y(net), 0.34)
     stack(x, rail_y(net), "m2", "m3")
@@ -277,6 +279,68 @@ def strip(x0, wf, kind, regions, gates, tap):
     return xe
 
 
+# ---------------------------------------------------------------- flip stage devices
+def fet(x0, wf, l, kind, vt, nets, sd=0.6):
+    """One transistor, source, gate and drain each up on met2 to its rail (nets in that order).
+
+    The gate is contacted on a pad above the diffusion at its centre. Short gates need
+    sd = 0.9, so that their met2 straps clear those of the regions beside them.
+    """
+    yb = YT - wf
+    xe = x0 + 2 * sd + l
+    box("diff", x0, yb, xe, YT)
+    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, yb - 0.125, xe + 0.125, YT + 0.125)
+    if vt:
+        box(vt, x0 - 0.18, yb - 0.18, xe + 0.18, YT + 0.18)
+    xg = x0 + sd
+    gx = xg + l / 2
+    box("poly", xg, yb - 0.2, xg + l, YT + 0.55)
+    poly_pad(gx, YT + 0.55)
+    stack(gx, YT + 0.55, "li", "m1")
+    to_rail(gx, YT + 0.55, nets[1])
+    for cx, net in ((x0 + sd / 2, nets[0]), (xe - sd / 2, nets[2])):
+        lo, _ = contacts(cx, yb, wf)
+        box("m1", cx - 0.145, lo, cx + 0.145, YT + 0.55)
+        to_rail(cx, YT + 0.55, net)
+    return xe
+
+
+def taps(x0, x1, well, vx):
+    """Body tap bar over x0-x1, NMOS ("n") or PMOS ("p") devices, up to its rail at vx."""
+    kind = "n" if well == "n" else "p"
+    box("tap", x0, YT + 1.95, x1, YT + 2.55)
+    box("psdm" if kind == "n" else "nsdm", x0 - 0.125, YT + 1.825, x1 + 0.125, YT + 2.675)
+    x = x0 + 0.2
+    while x + 0.17 <= x1 - 0.2:
+        box("licon", x, YT + 2.165, x + 0.17, YT + 2.335)
+        box("mcon", x, YT + 2.165, x + 0.17, YT + 2.335)
+        x += 0.5
+    box("li", x0 + 0.1, YT + 2.0, x1 - 0.1, YT + 2.5)
+    box("m1", x0 + 0.1, YT + 2.0, x1 - 0.1, YT + 2.5)
+    if vx is not None:
+        to_rail(vx, YT + 2.25, "VSS" if kind == "n" else "VDD")
+
+
+def islands(x1, x2, y, xs):
+    """Rail on met3 with each strap at xs landing on its own short island, joined to the
+    rail by met4.
+
+    PH2 drives only two small bootstrap gates once S2 has left it, so the whole rail on
+    met3 would charge them past the antenna ratio (1299 against 400) while met3 is etched.
+    """
+    h = RAIL_W / 2
+    start = x1
+    for x in sorted(xs):
+        box("m3", start, y - h, x - 1.4, y + h)
+        box("m3", x - 0.9, y - h, x + 0.9, y + h)
+        for a, b in ((x - 1.75, x - 0.6), (x + 0.6, x + 1.75)):
+            stack(a, y, "m3", "m4")
+            stack(b, y, "m3", "m4")
+            wire("m4", a, y, b, y, 0.3)
+        start = x + 1.4
+    box("m3", start, y - h, x2, y + h)
+
+
 # ---------------------------------------------------------------- capacitors
 def plate(x, y, w, h):
     """MIM capacitor: capm on its met3 bottom plate."""
@@ -329,6 +393,7 @@ def dummy_strip(x1, y1, x2, y2):
 def half(side):
     n = NETS[side]
     track_x.clear()
+    hooks.clear()
 
     # Cs units: columns 0 and 3 on the upper row, 1 and 2 on the lower (ABBA over BAAB).
     # The N half is the mirror image, so each half puts its lower-row risers at its own x.
@@ -385,8 +450,8 @@ def half(side):
 
     # switch row, left to right: S3 at the summing-node exit, S2, S1, Msw, the bootstrap, S4
     _, xe3 = switch(X3, 0.5, 0.15, 1, "n", False, "PH1E", "VSS")
-    switch(5.5, 1.5, 0.5, 2, "n", True, "PH2", "VSS")
-    _, xe2p = switch(11.0, 3.0, 0.35, 2, "p", True, "PH2B", "VDD")
+    switch(5.5, 1.5, 0.5, 2, "n", True, "FLIP", "VSS")
+    _, xe2p = switch(11.0, 3.0, 0.35, 2, "p", True, "FLIPB", "VDD")
     switch(16.0, 2.5, 0.35, 12, "p", True, "PH1B", "VDD")
     switch(31.5, 2.5, 0.5, 4, "n", True, "PH1", "VSS")
     _, xem = switch(39.5, 2.5, 0.15, 4, "n", True, "GATE", "VSS")
@@ -422,6 +487,27 @@ def half(side):
     else:
         _, xe4 = switch(92.0, 1.0, 0.35, 1, "p", True, "PH1B", "VDD")
 
+    # the weak flip device beside S4, and the flip delay: its PMOS in the P half, its
+    # NMOS in the N half
+    fet(95.35, 0.5, 0.5, "p", "lvtn", ["OUT", "PH2B", "BP"])
+    if side == "P":
+        fet(84.4, 0.42, 5.0, "p", "hvtp", ["VDD", "PH2B", "FLIP"])
+        taps(84.3, 90.7, "p", 86.0)
+        box("nwell", 84.1, YT - 0.82, 90.9, YT + 2.95)
+        fet(97.6, 2.0, 0.15, "p", None, ["FLIPB", "FLIP", "VDD"], 0.9)
+        box("psdm", 97.0, YT - 0.625, 97.7, YT + 0.125)     # one implant across the gap
+        taps(95.3, 99.5, "p", 99.1)
+        box("nwell", 95.1, YT - 2.4, 99.8, YT + 2.95)
+    else:
+        fet(84.3, 3.4, 2.8, "n", None, ["VSS", "FLIP", "VSS"])
+        fet(88.6, 0.42, 0.15, "n", None, ["FLIP", "PH2B", "VSS"], 0.9)
+        box("nsdm", 88.3, YT - 0.545, 88.6, YT + 0.125)
+        taps(84.3, 90.35, "n", 84.6)
+        taps(94.5, 96.9, "p", None)      # joins S4's tap, on VDD
+        box("nwell", 94.8, YT - 0.9, 97.3, YT + 2.95)
+        fet(97.65, 1.0, 0.15, "n", None, ["FLIPB", "FLIP", "VSS"], 0.9)
+        taps(97.65, 99.5, "n", 99.15)
+
     # bus A (above): VCMI over S3, OUT over S2 and S4, IN over S1, Msw and the bootstrap
     box("m1", X3, YT + 1.1, xe3, YT + 1.5)
     to_rail(X3 + 0.3, YT + 1.3, "VCMI")
@@ -437,6 +523,9 @@ def half(side):
     lx = line_x(n["LINE"])
     box("m1", 92.0, YB, lx + 0.2, YB + 0.4)
     bx = 20.0
+    stack(12.0, YB + 0.2, "m1", "m2")
+    wire("m2", 12.0, YB + 0.2, 12.0, rail_y("BP"), 0.34)
+    stack(12.0, rail_y("BP"), "m2", "m3")
     box("m2", bx - 0.25, STRAP_Y - 0.25, bx + 0.25, YB + 0.2)
     stack(bx, YB + 0.2, "m1", "m2")
     # input up to the outer edge, across the rails
@@ -447,13 +536,19 @@ def half(side):
     # rails; the lines down the right side join the two halves' rails
     for net in RAILS:
         y = rail_y(net)
-        box("m3", XL, y - RAIL_W / 2, XR, y + RAIL_W / 2)
+        x1, x2 = (11.0, 99.0) if net == "BP" else (XL, XR)
+        if net == "PH2":
+            islands(x1, x2, y, hooks.get(net, []))
+        else:
+            box("m3", x1, y - RAIL_W / 2, x2, y + RAIL_W / 2)
     stack(lx, YB + 0.2, "m1", "m2")
     y1 = H - rail_y("OUT")        # the other half's OUT rail
     box("m2", lx - LINE_W / 2, y1, lx + LINE_W / 2, YB + 0.2)
     stack(lx, y1, "m2", "m3")
     if side == "P":
-        for net in LINES[:-2]:
+        for net in LINES:
+            if net in ("OUTA", "OUTB"):
+                continue
             x, y0 = line_x(net), rail_y(net)
             box("m2", x - LINE_W / 2, H - y0, x + LINE_W / 2, y0)
             stack(x, y0, "m2", "m3")
@@ -464,10 +559,13 @@ def half(side):
     label("m3", n["OUT"], XL + 0.1, rail_y("OUT"))
     label("m2", n["IN"], ix, TOP - 0.1)
     label("m1", n["BP"], 10.0, YB + 0.2)
+    label("m3", n["BP"], 50.0, rail_y("BP"))
     if side == "P":
         for net in RAILS:
-            if net != "OUT":
+            if net not in ("OUT", "BP", "FLIP", "FLIPB"):
                 label("m3", net, XL + 0.1, rail_y(net))
+        label("m3", "FLIP", 50.0, rail_y("FLIP"))
+        label("m3", "FLIPB", 50.0, rail_y("FLIPB"))
 
 
 half("P")
