@@ -1,4 +1,4 @@
-MOSH phases: early gap t_e, non-overlap t_no, hold window, clock-generator current (DR-4; rows early_gap, non_overlap, hold_window)
+MOSH phases: early gap t_e, non-overlap t_no and hold window at S2's gates, clock-generator current (DR-4; rows early_gap, non_overlap, hold_window)
 
 * include
 .include cells/mosh_top.spice
@@ -35,11 +35,14 @@ xcmfbr VCM VCM VCM VCM VCM PH1R PH1BR PH2R PH2BR VDD 0 mosh_cmfb
 
 .control
 set num_threads=1
-save v(CLK) v(xdut.PH1) v(xdut.PH1B) v(xdut.PH1E) v(xdut.PH2) v(xdut.PH2B) i(Vck) v(VDD)
+save v(CLK) v(xdut.PH1) v(xdut.PH1B) v(xdut.PH1E) v(xdut.PH2B) v(xdut.xsamp.FLIP) v(xdut.xsamp.FLIPB)
++ i(Vck) v(VDD)
 tran 1n 12.6u
 let vd = v(VDD)[0]
 let lo = 0.1*vd
 let hi = 0.9*vd
+
+* S2's gates: PH2B on the weak device, FLIP and FLIPB on the main one, made inside the sampler
 
 * falling CLK edge at 7.5 us: the sample, then the flip
 meas tran e_f10 when v(xdut.PH1E)=$&lo fall=1 td=7.4u
@@ -47,18 +50,23 @@ meas tran p1_f90 when v(xdut.PH1)=$&hi fall=1 td=7.4u
 meas tran p1_f10 when v(xdut.PH1)=$&lo fall=1 td=7.4u
 meas tran p1b_r10 when v(xdut.PH1B)=$&lo rise=1 td=7.4u
 meas tran p1b_r90 when v(xdut.PH1B)=$&hi rise=1 td=7.4u
-meas tran p2_r10 when v(xdut.PH2)=$&lo rise=1 td=7.4u
-meas tran p2_r90 when v(xdut.PH2)=$&hi rise=1 td=7.4u
 meas tran p2b_f90 when v(xdut.PH2B)=$&hi fall=1 td=7.4u
+meas tran p2b_f10 when v(xdut.PH2B)=$&lo fall=1 td=7.4u
+meas tran fl_r10 when v(xdut.xsamp.FLIP)=$&lo rise=1 td=7.4u
+meas tran fl_r90 when v(xdut.xsamp.FLIP)=$&hi rise=1 td=7.4u
+meas tran flb_f90 when v(xdut.xsamp.FLIPB)=$&hi fall=1 td=7.4u
+meas tran flb_f10 when v(xdut.xsamp.FLIPB)=$&lo fall=1 td=7.4u
 
 * rising CLK edge at 10 us: back to track
-meas tran p2_f10 when v(xdut.PH2)=$&lo fall=1 td=9.9u
-meas tran p2_f90 when v(xdut.PH2)=$&hi fall=1 td=9.9u
+meas tran p2b_r10 when v(xdut.PH2B)=$&lo rise=1 td=9.9u
 meas tran p2b_r90 when v(xdut.PH2B)=$&hi rise=1 td=9.9u
+meas tran fl_f90 when v(xdut.xsamp.FLIP)=$&hi fall=1 td=9.9u
+meas tran fl_f10 when v(xdut.xsamp.FLIP)=$&lo fall=1 td=9.9u
+meas tran flb_r10 when v(xdut.xsamp.FLIPB)=$&lo rise=1 td=9.9u
+meas tran flb_r90 when v(xdut.xsamp.FLIPB)=$&hi rise=1 td=9.9u
 meas tran e_r10 when v(xdut.PH1E)=$&lo rise=1 td=9.9u
 meas tran p1_r10 when v(xdut.PH1)=$&lo rise=1 td=9.9u
 meas tran p1b_f90 when v(xdut.PH1B)=$&hi fall=1 td=9.9u
-meas tran p2b_r10 when v(xdut.PH2B)=$&lo rise=1 td=9.9u
 let mid = 0.5*vd
 meas tran clk_r50 when v(CLK)=$&mid rise=1 td=9.9u
 
@@ -67,21 +75,32 @@ meas tran ick avg i(Vck) from=6u to=11u
 
 * figures
 let t_e_ns = 1e9*(min(p1_f90, p1b_r10) - e_f10)
-let t_no_fall_ns = 1e9*(min(p2_r10, p2b_f90) - max(p1_f10, p1b_r90))
-let t_no_rise_ns = 1e9*(min(min(e_r10, p1_r10), p1b_f90) - max(p2_f10, p2b_r90))
+* S2 starts to close with its weak device, and it is open once its last gate is
+let s2_closing = min(min(p2b_f90, fl_r10), flb_f90)
+let s2_opening = min(min(p2b_r10, fl_f90), flb_r10)
+let s2_open = max(max(p2b_r90, fl_f10), flb_r90)
+let t_no_fall_ns = 1e9*(s2_closing - max(p1_f10, p1b_r90))
+let t_no_rise_ns = 1e9*(min(min(e_r10, p1_r10), p1b_f90) - s2_open)
 let t_no_ns = min(t_no_fall_ns, t_no_rise_ns)
-let hold_us = 1e6*(p2_f90 - p2_r90)
+
+* hold window: from the weak device fully on, which closes the loop, to S2 starting to open;
+* the main device's share, fully on at both gates, goes beside it for the record
+let hold_us = 1e6*(s2_opening - p2b_f10)
+let hold_main_us = 1e6*(s2_opening - max(fl_r90, flb_f10))
+let t_flip_ns = 1e9*(flb_f10 - p2b_f10)
 let iclk_ua = -1e6*ick
 
 * output interface: the held output stays driven until S2 starts to open, and S4 then
 * shorts it; the SAR's sampling switch must be open before CLK rises
-let t_out_valid_ns = 1e9*(min(p2_f90, p2b_r10) - clk_r50)
+let t_out_valid_ns = 1e9*(s2_opening - clk_r50)
 let t_reset_ns = 1e9*(min(p1_r10, p1b_f90) - clk_r50)
 echo "t_e_ns = $&t_e_ns"
 echo "t_no_fall_ns = $&t_no_fall_ns"
 echo "t_no_rise_ns = $&t_no_rise_ns"
 echo "t_no_ns = $&t_no_ns"
 echo "hold_us = $&hold_us"
+echo "hold_main_us = $&hold_main_us"
+echo "t_flip_ns = $&t_flip_ns"
 echo "iclk_ua = $&iclk_ua"
 echo "t_out_valid_ns = $&t_out_valid_ns"
 echo "t_reset_ns = $&t_reset_ns"

@@ -89,7 +89,7 @@ xs2wn BPN PH2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.3 as=0.3 pd
 * still opens within a gate delay at CLK rising. FLIP drives the main NMOS gates as a ramp.
 * hvt, L = 5 um: 40 ns to FLIPB at ff_cold, where the delay is shortest; about 100 ns at ss
 xflsp FLIP PH2B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-xflrn FLIP PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.378 as=0.378 pd=2.64 ps=2.64
+xflrn FLIP PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.8 as=1.8 pd=5.8 ps=5.8
 * MOS capacitor on FLIP, about 80 fF: inverted over the whole ramp above Vth
 xflcn VSS FLIP VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2.8 ad=2.04 as=2.04 pd=8 ps=8
 * FLIPB: the main PMOS gates and the rail

@@ -500,8 +500,8 @@ def half(side):
         box("nwell", 95.1, YT - 2.4, 99.8, YT + 2.95)
     else:
         fet(84.3, 3.4, 2.8, "n", None, ["VSS", "FLIP", "VSS"])
-        fet(88.6, 0.42, 0.15, "n", None, ["FLIP", "PH2B", "VSS"], 0.9)
-        box("nsdm", 88.3, YT - 0.545, 88.6, YT + 0.125)
+        fet(88.6, 2.0, 0.15, "n", None, ["FLIP", "PH2B", "VSS"], 0.9)
+        box("nsdm", 88.3, YT - 2.125, 88.6, YT + 0.125)
         taps(84.3, 90.35, "n", 84.6)
         taps(94.5, 96.9, "p", None)      # joins S4's tap, on VDD
         box("nwell", 94.8, YT - 0.9, 97.3, YT + 2.95)
