@@ -71,13 +71,13 @@ xoffbn OFFMN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xprepn OFFMN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S2 P: flip, BPP to OUTP in hold, in two steps
-* W = 3 / 6 um: 3.7 kOhm at most over 0.6-1.2 V at ss_cold (budget 10 kOhm); closed by the
-* delayed FLIP and FLIPB, tens of ns after the weak device below
+* W = 3 / 6 um: 3.7 kOhm at most over 0.6-1.2 V at ss_cold (budget 10 kOhm); on FLIP and
+* FLIPB, so it closes 60-190 ns after the weak device below
 xs2np BPP FLIP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2pp BPP FLIPB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* weak flip on PH2B: W/L = 0.5/0.5 um moves the plate over some 30 ns while the OTA slews
-* after it, so SUMP dips less. PMOS, because on the falling plate its source is the plate
-* itself (0.9-1.34 V), which keeps it on at ss_cold where an NMOS would see 0.7 V of drive
+* weak device on PH2B: W/L = 0.5/0.5 um brings the plate to the output over some 30 ns, while
+* the OTA already slews after it, so SUMP dips less. A PMOS, because on the falling plate its
+* source is the plate itself (0.9-1.34 V); an NMOS there would have 0.7 V of drive at ss_cold
 xs2wp BPP PH2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
 * S2 N
@@ -85,14 +85,17 @@ xs2nn BPN FLIP OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd
 xs2pn BPN FLIPB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2wn BPN PH2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
-* flip delay: FLIP rises slowly after PH2B falls and drops at once when PH2B rises, so S2
-* still opens within a gate delay at CLK rising. FLIP drives the main NMOS gates as a ramp.
-* hvt, L = 5 um: 40 ns to FLIPB at ff_cold, where the delay is shortest; about 100 ns at ss
+* flip delay, shared by both sides
+* FLIP rises slowly once PH2B falls and is pulled down at once when PH2B rises, so S2 still
+* opens within two gate delays at CLK rising. The main NMOS gates ride on the ramp itself.
+* hvt, L = 5 um: FLIPB falls 63 ns after PH2B at ff_cold, where the delay is shortest and
+* where the floor needs about 35 ns; 186 ns at ss_cold
 xflsp FLIP PH2B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* W = 2 um: FLIP's load, about 190 fF with its rails, down within 1 ns at ff_cold (0.42 um: t_no 1.64 ns)
 xflrn FLIP PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.8 as=1.8 pd=5.8 ps=5.8
-* MOS capacitor on FLIP, about 80 fF: inverted over the whole ramp above Vth
+* MOS capacitor, about 80 fF: inverted over the ramp above Vth
 xflcn VSS FLIP VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2.8 ad=2.04 as=2.04 pd=8 ps=8
-* FLIPB: the main PMOS gates and the rail
+* FLIPB: the main PMOS gates and their rails
 xflbn FLIPB FLIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.9 as=0.9 pd=3.8 ps=3.8
 xflbp FLIPB FLIP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.8 as=1.8 pd=5.8 ps=5.8
 
