@@ -7,7 +7,9 @@ specification (SR-1). The first circuit was then reviewed as built (RV-1 to RV-6
 plan for the drawn core and the model was read against it (RV-7 to RV-11). The change to the
 OTA's load that the model's noise estimate called for was worked through the same way
 (RV-12). The drawn core was then reviewed from its GDS and extraction (LR-1 to LR-5), and the
-plan for the bootstrapped input switch was read against the built circuit (BR-1 to BR-5). Each case below
+plan for the bootstrapped input switch was read against the built circuit (BR-1 to BR-5). The
+plan for the power modes (PM-1 to PM-5) and the plan for the range at 1.62 V (RG-1 to RG-4)
+were read against the circuit with the bootstrapped switch. Each case below
 was worked through on the plan or on the circuit. The last two columns name the bench, row,
 test or run that covers the fix and where it stands. "Covered" means that the bench runs in
 ``make test`` at every corner and its row is judged; "later" names the step that brings it.
@@ -314,3 +316,46 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - ``boot_vgs`` covered (0.85 VDD or more, extracted core); ``boot_stress`` unmet after
        three recorded attempts (``doc/boot.md``): the off stack's upper NMOS holds up to
        1.36 VDD for about 2 ns at each turn-off, on the pending list
+   * - PM-1
+     - Judging both power modes as first planned adds about 26 minutes of CI on 8 cores (35 in
+       all), the low rate's 30 offset samples alone 4,500 job-seconds.
+     - medium
+     - Warm-up periods as a bench parameter (12 in the full mode); the modes start from the
+       switched steady state with 3 periods and the drift guard; rows that a mode cannot move
+       are not repeated.
+     - CI time in the README
+     - later: the power modes step
+   * - PM-2
+     - The PMOS branch sources lose their headroom at low current: smallest OTA saturation
+       margin at ss_cold 75, 41 and 20 mV in the full, low-power and low-rate modes, and
+       lengthening the triode reference breaks the full mode's top of swing at ss_hot.
+     - high
+     - A bias that tracks weak inversion, judged against the full mode's top of swing at
+       ss_hot; a saturation-margin row in every mode.
+     - ``benches/swing.sp`` at IBIAS 0.25 and 0.5 uA (``doc/range.md``); the mode rows later
+     - the bias is reworked in the range step and its margins at a quarter of IBIAS are
+       recorded in ``doc/range.md``; the rows come with the modes
+   * - PM-3
+     - The OTA's noise grows as its current falls (95.9, 100.6 and 103.2 uV at ss_hot), since
+       the folding sinks leave moderate inversion faster than the pair: total 112.3, 116.4 and
+       118.6 uV against 120 uV.
+     - medium
+     - A noise budget per mode, the sinks kept in the inversion it needs, stretch rows per mode.
+     - the modes' noise rows
+     - later: the power modes step
+   * - PM-4
+     - Many planned mode rows cannot see the mode (the clock generator has no bias input,
+       VCMI does not move with IBIAS), and a cascode bias that does not scale passes every row.
+     - medium
+     - Those rows are not repeated; the planted slip is one that moves the saturation margin.
+     - the faults group
+     - later: the power modes step
+   * - PM-5
+     - A mode switch while running leaves Cc with the old charge: the output common mode jumps
+       and halves each period, about 7 periods to 1 mV, and the full mode's NMOS cascode has
+       -6 mV of margin on the first hold.
+     - medium
+     - A recorded make-target run that steps IBIAS and CLK at ss_hot and ss_cold and prints the
+       samples to discard; the rule in the datasheet.
+     - the switch record
+     - later: the power modes step

@@ -499,9 +499,9 @@ def half(side):
     # NMOS in the N half
     fet(95.35, 0.5, 0.5, "p", "lvtn", ["OUT", "PH2B", "BP"])
     if side == "P":
-        fet(84.4, 0.42, 5.0, "p", "hvtp", ["VDD", "PH2B", "FLIP"])
-        taps(84.3, 90.7, "p", 86.0)
-        box("nwell", 84.1, YT - 0.82, 90.9, YT + 2.95)
+        fet(84.65, 0.42, 5.0, "p", "hvtp", ["VDD", "PH2B", "FLIP"])
+        taps(84.65, 90.7, "p", 86.25)
+        box("nwell", 84.47, YT - 0.82, 91.15, YT + 2.95)    # 1.27 um from the charger's well
         fet(97.6, 2.0, 0.15, "p", None, ["FLIPB", "FLIP", "VDD"], 0.9)
         box("psdm", 97.0, YT - 0.625, 97.7, YT + 0.125)     # one implant across the gap
         taps(95.3, 99.5, "p", 99.1)
