@@ -1,4 +1,4 @@
-MOSH coherent sine: 1024 held samples of a 0.6 V-peak differential tone, for the SNDR (long/sine_post.py)
+MOSH coherent sine: 1024 held samples of a differential tone of peak vpk (0.6 V unless set), for the SNDR (long/sine_post.py)
 
 * include
 .include cells/mosh_top.spice
@@ -7,6 +7,7 @@ MOSH coherent sine: 1024 held samples of a 0.6 V-peak differential tone, for the
 * parameters: the record is coherent, cycles and samples share no factor;
 * 487 cycles in 1024 samples at 200 kS/s is 95117.1875 Hz
 .param vcm = 0.9
+.param vpk = 0.6
 .param samples = 1024
 .param cycles = 487
 .param fin = {cycles/samples*200k}
@@ -23,14 +24,14 @@ Ibias VDD IBIAS 1u
 Vclkin CLKIN 0 pulse(0 {vdd} 2.5u 0.5n 0.5n 2.4995u 5u)
 xdrv CLKIN 0 0 VDRV VDRV CLK sky130_fd_sc_hd__inv_2
 
-* input: 12 warm-up periods of -0.6, 0, +0.6 V as in benches/dc.sp, then the tone from
+* input: 12 warm-up periods of -vpk, 0, +vpk as in benches/dc.sp, then the tone from
 * 60 us, the start of the track phase of the first sample. With the tone in the warm-up the
 * output common mode in track moves with the signal, by a few mV from one period to the
 * next once settled, and the drift check below failed on it (doc/sine.md)
-Vlevels VD VT pwl(0 -0.6 5u -0.6 5.01u 0 10u 0 10.01u 0.6 15u 0.6 15.01u -0.6 20u -0.6 20.01u 0
-+ 25u 0 25.01u 0.6 30u 0.6 30.01u -0.6 35u -0.6 35.01u 0 40u 0 40.01u 0.6 45u 0.6 45.01u -0.6
-+ 50u -0.6 50.01u 0 55u 0 55.01u 0.6 60u 0.6 60.01u 0)
-Vtone VT 0 sin(0 0.6 {fin} 60u)
+Vlevels VD VT pwl(0 {-vpk} 5u {-vpk} 5.01u 0 10u 0 10.01u {vpk} 15u {vpk} 15.01u {-vpk} 20u {-vpk} 20.01u 0
++ 25u 0 25.01u {vpk} 30u {vpk} 30.01u {-vpk} 35u {-vpk} 35.01u 0 40u 0 40.01u {vpk} 45u {vpk} 45.01u {-vpk}
++ 50u {-vpk} 50.01u 0 55u 0 55.01u {vpk} 60u {vpk} 60.01u 0)
+Vtone VT 0 sin(0 {vpk} {fin} 60u)
 Esrcp SRCP VCM VD 0 0.5
 Esrcn SRCN VCM VD 0 -0.5
 Rsrcp SRCP INP 1k
