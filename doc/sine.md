@@ -125,6 +125,37 @@ bottom plate and input against level and from effects the model leaves out; whic
 found in this run. The model was not changed to fit it, and the gap is on the pending list.
 The CPU times are about twice those of the first run because the machine was shared.
 
+## The gap at ss_cold: the level at the start of track
+
+The missing term is taken to grow with the tone's frequency, as the tracking terms do; those
+earlier runs at other tones were not kept, so no figure of theirs is given here. One candidate is a term that depends on the input at the start of each track
+rather than at its end: the boost capacitor's charge is shared with the gate's junctions when
+it is switched onto the input, and in a 95 kHz tone the input at the start of track differs
+from the one sampled by about 85 degrees of phase. The model's tracking term reads Ron and
+C_track only at the level being sampled.
+
+We measured that dependence directly. A scratch copy of benches/ron.sp (not committed) held the
+level mirrored about VCM through each hold (2 VCM - L) and ramped it back to L over the first
+100 ns of track, so each level is sampled after starting from the opposite side of the range.
+Both decks ran through `signoff sim` at ss_cold on commit 2c20e0a, sampler extracted, reltol
+1e-5, 2026-12-25:
+
+| level L | Ron, standard | Ron, mirrored start | difference | C_track, both |
+|---|---|---|---|---|
+| 0.45 V | 67.35 Ohm | 68.83 Ohm | +1.48 Ohm | 3654.9 fF |
+| 0.70 V | 80.14 Ohm | 80.84 Ohm | +0.70 Ohm | 3660.5 fF |
+| 0.90 V | 84.62 Ohm | 84.62 Ohm | 0.00 Ohm | 3710.5 fF |
+| 1.10 V | 77.20 Ohm | 76.53 Ohm | -0.67 Ohm | 3717.0 fF |
+| 1.35 V | 68.98 Ohm | 67.60 Ohm | -1.38 Ohm | 3714.1 fF |
+
+Ron at the end of track does depend on where the track started, by up to 1.5 Ohm (2 %), and
+C_track does not (within 0.1 fF). The dependence is nearly odd in the start level, so the two
+sides' terms come out alike and cancel in the differential output. The even part left over is
+about 0.05 Ohm at 0.9 V of difference, which gives some tens of nV at 95 kHz with 3.7 pF,
+against roughly 5 uV rms that separate the transistors (6.85 uV) from the model (about 4.6 uV)
+at ss_cold. This is not the missing term, so the model was not changed. The gap stays on the
+pending list with its cause not found.
+
 ## Checks before the run
 
 The deck was first run short: 16 samples with 7 cycles (`--at samples=16 --at cycles=7`,
