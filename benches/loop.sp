@@ -91,6 +91,24 @@ echo "vcmi_v = $&vcmi"
 echo "vbcm_v = $&vbcm"
 echo "vtail_v = $&vtail"
 echo "sat_margin_mv = $&sat_margin_mv"
+
+* fold pole: the NMOS cascode's gm + gmbs over all the capacitance at its source, one side.
+* The estimate agreed with the -3 dB point of the fold node's impedance to 0.1 % in an AC run at ss_hot.
+let gm_fold = @m.xota.xncasp.msky130_fd_pr__nfet_01v8[gm] + @m.xota.xncasp.msky130_fd_pr__nfet_01v8[gmbs]
+let c_fold = @m.xota.xncasp.msky130_fd_pr__nfet_01v8[css] + @m.xota.xncasp.msky130_fd_pr__nfet_01v8[capbs]
+let c_fold = c_fold + 6*(@m.xota.xsinkp1.msky130_fd_pr__nfet_01v8[cdd] + @m.xota.xsinkp1.msky130_fd_pr__nfet_01v8[capbd])
+let c_fold = c_fold + @m.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[capbd] + 2e-15
+let fold_pole_mhz = 1e-6*gm_fold/(2*pi*c_fold)
+let c_fold_ff = 1e15*c_fold
+echo "fold_pole_mhz = $&fold_pole_mhz"
+echo "c_fold_ff = $&c_fold_ff"
+
+* pole at the PMOS cascodes' sources, in the same way
+let gm_src = 6*(@m.xota.xpcasp1.msky130_fd_pr__pfet_01v8[gm] + @m.xota.xpcasp1.msky130_fd_pr__pfet_01v8[gmbs])
+let c_src = 6*(@m.xota.xpcasp1.msky130_fd_pr__pfet_01v8[css] + @m.xota.xpcasp1.msky130_fd_pr__pfet_01v8[capbs])
+let c_src = c_src + 6*(@m.xota.xsrcp1.msky130_fd_pr__pfet_01v8[cdd] + @m.xota.xsrcp1.msky130_fd_pr__pfet_01v8[capbd]) + 2e-15
+let src_pole_mhz = 1e-6*gm_src/(2*pi*c_src)
+echo "src_pole_mhz = $&src_pole_mhz"
 echo "iota_ua = $&iota_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "icmfb_ua = $&icmfb_ua"
@@ -125,6 +143,8 @@ let a0_db = db(ac1.aota[0])
 echo "a0_db = $&a0_db"
 echo "loop_lf_db = $&loop_lf_db"
 echo "ugf_mhz = $&ugf_mhz"
+let fold_over_ugf = op1.fold_pole_mhz/ugf_mhz
+echo "fold_over_ugf = $&fold_over_ugf"
 * feedback factor and the static gain term it leaves: beta = |T|/|A| at 10 Hz, where the loop
 * is the OTA's gain times the capacitive divider (Cs against Cs plus the capacitance at SUMx);
 * the held output falls short of the input by 1/(A beta) of it

@@ -1,4 +1,4 @@
-MOSH OTA saturation margins with +vpk and -vpk differential held at the output, in hold (range at 1.62 V)
+MOSH OTA saturation margins and DC gain with +vpk and -vpk differential held at the output, in hold (range at 1.62 V)
 
 * include
 .include benches/sar_load.spice
@@ -30,7 +30,11 @@ Vph2b PH2B 0 0
 * blocks, wired as mosh_top
 xbias IBIAS VCM VBP VBPC VBNC VBN VBCM VCMI VDD 0 mosh_bias
 xsamp INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH2 PH2B VDD 0 mosh_sampler
-xota SUMN SUMP OUTP OUTN CMC VBP VBPC VBNC VBN VDD 0 mosh_ota
+xota GATEP GATEN OUTP OUTN CMC VBP VBPC VBNC VBN VDD 0 mosh_ota
+
+* differential probe at the OTA inputs, as in the loop bench; zero at DC
+Vinjp GATEP SUMN dc 0 ac 0
+Vinjn GATEN SUMP dc 0 ac 0
 xcmfb OUTP OUTN CMC VCM VBCM PH1 PH1B PH2 PH2B VDD 0 mosh_cmfb
 
 * DC fixtures as in the hold loop: SUMx at VCMI, each Cc at VCM - VBCM, with the held output
@@ -48,7 +52,7 @@ Vheldn FCCN FCCR {-sign*vpk/2}
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VCMI)
+save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VCMI) v(GATEP) v(GATEN)
 
 * one unit stands for each group of repeated units, as in the hold loop's margins
 set unit = ( xtail1 xinp xinn xsinkp1 xsinkn1 xncasp xncasn xpcasp1 xpcasn1 xsrcp1 xsrcn1 )
@@ -76,13 +80,28 @@ foreach k 1 2
   echo "sat_$side[$k]_mv = $&lowest"
   echo "sat_$side[$k]_at: $lowest_at"
   set sat_$side[$k] = "$&lowest"
+
+  * OTA gain at this output, read at 10 Hz where the fixtures are open, as a0_db in the loop bench
+  alter @Vinjp[acmag] = 0.5
+  alter @Vinjn[acmag] = -0.5
+  ac lin 1 10 10
+  let a0 = db((v(OUTP) - v(OUTN))/(v(GATEP) - v(GATEN)))
+  echo "a0_$side[$k]_db = $&a0"
+  set a0_$side[$k] = "$&a0"
+  alter @Vinjp[acmag] = 0
+  alter @Vinjn[acmag] = 0
 end
 
-* figures; each operating point has its own plot, so the first margin is carried in a variable
-let sat_min_mv = lowest
-if $sat_pos < sat_min_mv
-  let sat_min_mv = $sat_pos
+* figures; each analysis has its own plot, so the figures are carried in variables
+let sat_min_mv = $sat_pos
+if $sat_neg < sat_min_mv
+  let sat_min_mv = $sat_neg
 end
 echo "sat_min_mv = $&sat_min_mv"
+let a0_min_db = $a0_pos
+if $a0_neg < a0_min_db
+  let a0_min_db = $a0_neg
+end
+echo "a0_min_db = $&a0_min_db"
 .endc
 .end

@@ -14,28 +14,33 @@ xpbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps
 xpbp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascode bias, 2/3 uA from two tail units
-* A sink unit at VBN carries 2/3 of its saturated current, so it sits just below its own Vdsat
-* at every corner and current. The long diode on it is some 15 times denser than the cascodes,
-* which adds the margin: the sinks keep 60-100 mV above Vdsat, the NMOS cascodes the rest of
-* the 0.50 V under a low output.
+* The sinks get xnrep's Vds plus what the dense diode's Vgs exceeds the cascodes'. That leaves
+* them 54-101 mV over Vdsat at VCM over the corners at 1 and 0.25 uA, and the NMOS cascodes the
+* rest of the 0.50 V under a low output.
 xpbnc1 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbnc2 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L = 0.5/5.5, some 15 times the cascodes' density
 xnbnc VBNC VBNC NRX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a sink unit at 2/3 of its current, in triode: its Vds follows the sinks' Vdsat
 xnrep NRX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode bias, 1/2 uA from two sink units in series
-* Two branch-source units on VBCM, the branch's own gate voltage, carry 3/4 of their saturated
-* current, so they sit just below the sources' Vdsat. The diode on them is high-Vt: its
-* threshold over the cascodes' is the margin, 85-150 mV and the same at a quarter of IBIAS,
-* where a density ratio alone would scale with kT/q and starve the sources when cold.
+* two branch-source units on VBCM, the branches' own gate voltage, at 3/4 of their current:
+* their Vsd follows the sources' Vdsat
 xprep1 PRX VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xprep2 PRX VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* High-Vt diode, W/L = 6/1 at about 4 times the cascodes' density. Its threshold over theirs is
+* what gives the branch sources 53-101 mV over Vdsat at VCM over the corners at 1 and 0.25 uA.
+* We use a threshold step, not a density ratio, because a ratio scales with kT/q and would starve
+* the sources when cold.
 xpbpc VBPC VBPC PRX VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnbpc1 VBPC VBN NPX VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbpc2 NPX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CMC replica at 1/6 of a branch: sink unit less two tail units, through source unit and cascode
 * VBCM settles where the branch source carries its share, so the CMFB rests with the outputs at VCM
+* (within 6.4 mV at the four corners). Its two devices are the branch's own units, at a unit's
+* current, so the replica keeps the branch's Vdsat as the units change.
 xprsrc RSRC VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xprcas VBCM VBPC RSRC VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xprtail1 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58

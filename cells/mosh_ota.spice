@@ -54,13 +54,18 @@ xsinkn5 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.5
 xsinkn6 FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascodes, 2 uA
-* L = 2: 69 dB at ss_hot with an output at 0.6 V (66 dB needed); fold pole far above the 4 MHz crossover
+* W/L = 8/2: 71.4 dB at ss_hot with +-0.6 V held, fold pole 61 MHz against the 2.1 MHz crossover
+* At +-0.8 V the low output leaves them 57 mV over Vdsat at ss_hot and the gain falls to 62.8 dB.
+* A longer device does not buy it back (12/3 and 16/4 read 63.0 and 63.1 dB), since there the
+* Vds it is left, not its length, sets its output conductance.
 xncasp OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncasn OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascodes, 2 uA
-* 6 units of W/L = 16/1, the CMC replica's cascode: deep in weak inversion, Vdsat 66 mV at
-* ss_hot near the 2 kT/q floor, so 120 mV of Vsd holds the high output at 1.30 V
+* 6 units of W/L = 16/1, the CMC replica's cascode
+* Deep weak inversion puts Vdsat at 66 mV at ss_hot, near the 2 kT/q floor, so the high output
+* reaches 1.30 V with 126 mV of Vsd, 60 mV over it. L = 1 keeps the pole at SRCx near 28 MHz
+* at ss_hot although the units are wide.
 xpcasp1 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpcasp2 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpcasp3 OUTP VBPC SRCP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -76,9 +81,11 @@ xpcasn5 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=3
 xpcasn6 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * branch sources on the CMFB control, 2 uA
-* 6 units of W/L = 2.5/2, the replica's unit: Vdsat 116 mV at ss_hot, so about 190 mV of Vsd
-* leaves the cascodes their share of the 0.32 V above a 1.30 V output
-* W L = 30 um2 of regular Vt (A_VT 5.9 mV um) at gm ~ 0.4 gm1: 0.5 mV input-referred sigma
+* 6 units of W/L = 2.5/2, the replica's unit: Vdsat 116 mV at ss_hot, so 190 mV of Vsd leaves
+* the cascodes their share of the 0.32 V above a 1.30 V output
+* They are kept out of deep weak inversion on purpose, since their noise grows with their gm:
+* gm ~ 0.4 gm1 (0.39 at ss_hot). W L = 30 um2 of regular Vt (A_VT 5.9 mV um) gives 0.5 mV
+* input-referred sigma.
 xsrcp1 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsrcp2 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsrcp3 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
