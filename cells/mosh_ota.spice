@@ -84,8 +84,8 @@ xpcasn6 OUTN VBPC SRCN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=3
 * 6 units of W/L = 2.5/2, the replica's unit: Vdsat 116 mV at ss_hot, so 190 mV of Vsd leaves
 * the cascodes their share of the 0.32 V above a 1.30 V output
 * They are kept out of deep weak inversion on purpose, since their noise grows with their gm:
-* gm ~ 0.4 gm1 (0.39 at ss_hot). W L = 30 um2 of regular Vt (A_VT 5.9 mV um) gives 0.5 mV
-* input-referred sigma.
+* gm ~ 0.4 gm1 (0.39 at ss_hot). W L = 30 um2 of regular Vt gives 0.67 mV input-referred
+* sigma at tt over 30 samples.
 xsrcp1 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsrcp2 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsrcp3 SRCP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58

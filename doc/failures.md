@@ -211,3 +211,25 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
   (`signoff sim` of a copy of the deck at ff_cold), and runs through with any of a 2 ns
   longest step (0.1066 mV), method gear (0.1104 mV) or gmin 1e-11 (0.1127 mV).
 - Fix: the bench's longest time step is 2 ns, the least intrusive of the three.
+
+## PMOS cascode out of saturation at the top of the range, hot
+- Block: mosh_ota, mosh_bias. Seen: swing bench at 0.8 V peak on e23b42c, -32.12 mV on the PMOS
+  cascode of the high output at ss_hot (doc/range.md). The triode device under the VBPC diode
+  at L = 7 um held 50 mV only to 0.62 V, and at L = 6 um the branch sources at ss_cold fell to
+  36.7 mV. At a quarter of IBIAS the sources at ss_cold kept only 20 mV (PM-2).
+- Cause: the diode on a triode device placed the branch sources at a Vsd of 0.17-0.26 V
+  whatever their Vdsat, and the W = 8 um cascode's Vdsat grows at 125 C. The 0.32 V above a
+  1.30 V output could not hold both, and a triode length that helped one corner hurt the other.
+- Fix: commit c7f8393. The PMOS cascodes are 6 units of W/L 16/1 in deep weak inversion, the
+  branch sources 6 units of 2.5/2, and both cascode biases are replicas built from units of the
+  devices they protect (doc/range.md). Swing bench at 0.8 V on 7b23038: 57.43 mV at ss_hot and
+  65.87 mV at ss_cold at 1 uA, and 62.41 mV at ss_cold at 0.25 uA.
+
+## OTA gain below 66 dB at +-0.8 V, hot
+- Block: mosh_ota. Seen: swing bench on 7b23038 at ss_hot, 62.76 dB with +-0.8 V held at
+  IBIAS 1 uA and 64.84 dB at 0.25 uA, against 71.41 dB at +-0.6 V.
+- Cause: with the outputs at 1.30 and 0.50 V both cascodes are left about 60 mV over Vdsat,
+  where their gm/gds falls to about 30 (29 for the NMOS cascode, 32 for the PMOS cascode).
+- Fix: none in the circuit. A longer NMOS cascode (8/3, 12/3 or 16/4 in a scratch copy) gains
+  at most 0.44 dB. The model at 0.8 V peak at ss_hot reads 92.08 dB without noise, so the loss
+  does not bind the range, but the gain budget is missed at that extreme.

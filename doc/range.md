@@ -43,7 +43,9 @@ bench.
 range_v is 0.62 V with the bootstrapped switch, bound by the OTA's PMOS cascode on the high
 output at ss_hot. At ss_cold the summing-node floor allows 0.73 V. Before the switch and the
 two bias changes below, range_v was 0.58 V, bound by the same cascode (the first bias, below).
-The target of +-0.8 V is not reached and stays on the pending list.
+The target of +-0.8 V is not reached and stays on the pending list. These runs predate the
+OTA's output-stage rework (commit c7f8393), which keeps condition (c) at 0.8 V at both corners
+(the OTA's output stage for +-0.8 V, below); `make range` has not been run again on it.
 
 | circuit | ss_cold | ss_hot | range_v | binds |
 |---|---|---|---|---|
@@ -138,3 +140,118 @@ lower Vdsat (wider, deeper in weak inversion) or a lower output common mode, and
 the OTA's offset, noise and phase-margin budgets; and past about 0.74 V a smaller kick at the
 flip, since a VCMI near 0.55 V would leave its window.
 
+
+## The OTA's output stage for +-0.8 V
+
+With the output common mode at VCM, a differential peak P puts the high output at 0.9 + P/2.
+At P = 0.8 V and 1.62 V the top side therefore has 0.32 V for the branch source and the PMOS
+cascode, each of which must keep 50 mV over its Vdsat at 125 C. We split it unevenly. The PMOS
+cascodes go deep into weak inversion, where Vdsat stays near 2kT/q, and take about 126 mV. The
+branch sources keep about 190 mV and stay near the inversion they had, because sources with a
+gm close to the pair's would add to the OTA's noise. The bottom side has 0.50 V for the folding
+sink and the NMOS cascode, as before.
+
+The cascode biases are no longer diodes on triode devices, which placed the branch sources at a
+Vsd of 0.17-0.26 V whatever their Vdsat. Each bias is now built from units of the devices it
+protects, so it follows them over process, temperature and IBIAS:
+
+| Group | Instances | Unit W/L (um) | Units | What it sets |
+|---|---|---|---|---|
+| PMOS cascodes | xpcasp1-6, xpcasn1-6 (mosh_ota) | 16/1 | 6 a side | Vdsat 66 mV at ss_hot |
+| Branch sources | xsrcp1-6, xsrcn1-6 (mosh_ota) | 2.5/2 | 6 a side | Vdsat 116 mV at ss_hot, gm 0.39 of the pair's |
+| NMOS cascodes | xncasp, xncasn (mosh_ota) | 8/2 | 1 a side | unchanged |
+| VBNC | xpbnc1-2 (two tail units), xnbnc, xnrep (a sink unit at 2/3 of its current) | xnbnc 0.5/5.5 | | the sinks' Vds: 54-101 mV over Vdsat |
+| VBPC | xprep1-2 (two source units on VBCM at 3/4 of their current), xpbpc (high Vt), xnbpc1-2 (two sink units, 1/2 uA) | xpbpc 6/1 | | the sources' Vsd: 53-101 mV over Vdsat |
+| CMC replica | xprsrc, xprcas (mosh_bias) | 2.5/2 and 16/1 | one of each | VBCM, the output common mode |
+
+The margins in the last column are the smallest Vds - Vdsat of the group with the outputs at
+VCM, over tt, ss_cold, ss_hot and ff_cold at IBIAS 1 and 0.25 uA. They come from a scratch
+copy of benches/swing.sp at zero peak that prints every group's operating point, on the circuit
+of commit 2c20e0a. cells/mosh_ota_units.py types out the repeated units.
+
+### Budgets
+
+Every run below is `signoff sim signoff/mosh.toml BENCH --corner CORNER`, with the OTA, CMFB
+and bias simulated from their schematics and the sampling core from its extraction
+(capacitance), reltol 1e-5. Commit 2c20e0a holds the reworked circuit. Commit 7b23038 has the
+same circuit with comments added, and benches that print more figures: the gain at each held
+output (swing) and the fold and SRCx poles (loop).
+
+| Budget | Target | Figure | Run |
+|---|---|---|---|
+| Offset sigma, input-referred, before trim | 4 mV (row offset_sigma); 2.7 mV by design | 2.33 mV (1.79 mV in the whole run of 515ecf7) | offset, tt, 30 samples (`--samples 30`), 2c20e0a |
+| Offset sigma of the branch sources, input-referred | 1.0 mV | 0.67 mV (pair 2.10, sinks 0.86, PMOS cascodes 0.01, NMOS cascodes 0.03 mV) | scratch operating-point deck, tt, 30 samples, 2c20e0a (below) |
+| OTA, CMFB and bias noise in hold | no higher than 95.4 uV | 94.05 uV | model, ss_hot, 2c20e0a |
+| Total sampled noise (estimate from .noise) | no higher than 112.1 uV (row noise 120 uV) | 110.94 uV, kT/C 58.84 uV | model, ss_hot, 2c20e0a |
+| Hold loop phase margin | 65 deg by design (row 55 deg) | 86.65 deg at ss_hot, 86.51 deg at ff_cold | loop, ss_hot and ff_cold, 7b23038 |
+| Common-mode loop phase margin, hold / track | 65 deg by design (row 55 deg) | 86.23 / 87.42 deg at ss_hot, 84.36 / 85.79 deg at ff_cold | loop, ss_hot and ff_cold, 7b23038 |
+| DC gain, outputs at VCM | 72 dB | 74.06 tt, 74.56 ss_cold, 74.24 ss_hot, 73.17 ff_cold dB | swing, `--at vpk=0,0.6,0.8`, each corner, 7b23038 |
+| DC gain, +-0.6 V held | 66 dB | 73.23 tt, 73.88 ss_cold, 71.41 ss_hot, 72.74 ff_cold dB | the same runs |
+| DC gain, +-0.8 V held | 66 dB, carried to the new extremes | 71.75 tt, 72.64 ss_cold, 62.76 ss_hot (misses by 3.2 dB), 72.14 ff_cold dB | the same runs |
+| Fold pole | far above the crossover | 60.8 MHz against 2.05 MHz at ss_hot (29.6 times), 81.8 MHz against 3.31 MHz at ff_cold (24.7 times) | loop, ss_hot and ff_cold, 7b23038 |
+| Pole at SRCx | far above the crossover | 28.3 MHz at ss_hot, 30.8 MHz at ff_cold | the same runs |
+| Output common mode in track | within 30 mV of VCM (row output_cm) | 6.73 mV at ff_cold (7.22 mV before the rework); 0.902-0.906 V in hold at the four corners | function, ff_cold, 7b23038; swing |
+| Start-up, held error 100 us after the supply ramp | 2.3 mV (row startup) | 0.1411 mV at ff_cold, the worst of the four corners (tt 0.1287, ss_cold 0.1215, ss_hot 0.1355 mV) | startup, each corner, 7b23038 |
+| Supply rejection | no row reads it | not measured | |
+
+The offset bench gives the whole circuit's offset only. To split it, a scratch deck held the OTA
+at zero output with the servo fixture of model/decks/ota_dc.sp and printed every unit's threshold
+and gm over 30 fixed-seed samples at tt. Each group's gm-weighted threshold difference between
+the two sides, over the pair's gm, fits that deck's input offset (sigma 2.41 mV) with 69 uV rms
+left over. The fitted coefficients are within 8 % of one for the pair, the sinks and the
+sources and near zero for the cascodes, as expected. That gives the group terms in the table.
+The samples draw differently whenever the netlist changes (the two decks' 30 offsets are
+uncorrelated, r = -0.08), so the rise from 1.79 mV (515ecf7) to 2.33 mV cannot be read as the
+rework's. In this draw the pair reads 2.10 mV, where its A_VT of 10.9 mV um
+predicts about 1.84 mV for the difference of two 70 um2 devices, and the rework's own devices
+add 0.67 mV in quadrature.
+
+The fold pole is gm + gmbs of the NMOS cascode over all the capacitance at its source, read from
+the operating point, and the pole at SRCx is found the same way. In an AC run at ss_hot (a
+scratch copy of the loop bench with the input pair's gates held and a current driven into the
+fold nodes) the impedance of the fold node fell by 3 dB at 60.81 MHz, where the estimate gives
+60.80 MHz.
+
+The DC gain is the OTA's differential output over its differential input at 10 Hz, with the held
+output set by the bench's DC fixtures, which are open at that frequency. At zero peak it
+equals the loop bench's a0_db (74.242 dB at ss_hot in both).
+
+The gain at +-0.8 V misses 66 dB at ss_hot alone. With 1.30 V and 0.50 V at the outputs, both
+cascodes sit about 60 mV over their Vdsat. The NMOS cascode on the low output keeps 157 mV of
+Vds and has a gm/gds of 29, and the PMOS cascode on the high output keeps 126 mV and has a
+gm/gds of 32. The NMOS cascode on the high output, with 952 mV, has 188. A longer NMOS cascode
+does not buy the gain back. In a scratch copy of the swing run at ss_hot and 0.8 V, W/L 8/3
+read 63.23 dB, 12/3 63.04 dB and 16/4 63.13 dB against 62.79 dB, and 16/2 read 61.24 dB,
+because there the Vds the device is left, not its length, sets its output conductance. The loss
+is small against the model's limits. The model bench at ss_hot with a 0.8 V tone
+(`--at amplitude=0.8`, 7b23038) reads HD3 -92.44 dBc, 92.08 dB without noise and 74.19 dB SNDR,
+where the same bench at 0.6 V (2c20e0a) reads 101.29 and 71.79 dB.
+
+### Swing at 0.8 V peak
+
+benches/swing.sp at 0.8 V peak (`--at ibias=0.25u,0.5u,1u --at vpk=0.8`), commit 7b23038. The
+margin is the smallest Vds - Vdsat of any OTA device with +0.8 and -0.8 V held (both signs read
+the same to 0.01 mV). The gain is the smaller of the two signs.
+
+| IBIAS | ss_cold margin | binds | ss_cold gain | ss_hot margin | binds | ss_hot gain |
+|---|---|---|---|---|---|---|
+| 0.25 uA | 62.41 mV | folding sinks | 70.74 dB | 75.82 mV | PMOS cascode, high output | 64.84 dB |
+| 0.5 uA | 66.96 mV | folding sinks | 71.74 dB | 71.62 mV | PMOS cascode, high output | 66.60 dB |
+| 1 uA | 65.87 mV | branch sources | 72.64 dB | 57.43 mV | NMOS cascode, low output | 62.76 dB |
+
+Every point keeps 50 mV, so condition (c) now holds at 0.8 V at both corners and at a quarter of
+IBIAS. Before the rework the same bench read -32.12 mV at ss_hot and 0.8 V (the Results table).
+At ss_hot, a lower IBIAS moves the binding device from the NMOS cascode to the PMOS cascode and
+raises the margin. Note that the gain at +-0.8 V stays below 66 dB at ss_hot at 0.25 uA too.
+
+With the outputs at VCM the same bench at every corner (`--at ibias=0.25u,0.5u --at vpk=0`,
+and the 1 uA runs above, 7b23038) gives the smallest margin and the gain below. Every margin
+keeps 50 mV at the modes' currents, but the gain at VCM falls below the full mode's 72 dB at
+0.25 uA at three corners and at 0.5 uA at ff_cold. The binding device is a folding sink at
+0.25 uA and a branch source at 1 uA.
+
+| IBIAS | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.25 uA | 67.56 mV, 71.75 dB | 64.53 mV, 71.49 dB | 90.36 mV, 72.94 dB | 54.35 mV, 69.97 dB |
+| 0.5 uA | 69.08 mV, 72.67 dB | 69.01 mV, 72.81 dB | 89.76 mV, 73.56 dB | 56.28 mV, 71.31 dB |
+| 1 uA | 65.49 mV, 74.06 dB | 67.10 mV, 74.56 dB | 75.33 mV, 74.24 dB | 53.28 mV, 73.17 dB |
