@@ -177,9 +177,9 @@ and bias simulated from their schematics and the sampling core from its extracti
 same circuit with comments added, and benches that print more figures: the gain at each held
 output (swing) and the fold and SRCx poles (loop).
 
-| Budget | Target | Figure | Run |
+| Budget | Target | Figure | Run (OTA schematic, sampler extracted) |
 |---|---|---|---|
-| Offset sigma, input-referred, before trim | 4 mV (row offset_sigma); 2.7 mV by design | 2.33 mV (1.79 mV in the whole run of 515ecf7) | offset, tt, 30 samples (`--samples 30`), 2c20e0a |
+| Offset sigma, input-referred, before trim | 4 mV (row offset_sigma), 2.7 mV by design | 2.33 mV (1.79 mV in the whole run of 515ecf7) | offset, tt, 30 samples (`--samples 30`), 2c20e0a |
 | Offset sigma of the branch sources, input-referred | 1.0 mV | 0.67 mV (pair 2.10, sinks 0.86, PMOS cascodes 0.01, NMOS cascodes 0.03 mV) | scratch operating-point deck, tt, 30 samples, 2c20e0a (below) |
 | OTA, CMFB and bias noise in hold | no higher than 95.4 uV | 94.05 uV | model, ss_hot, 2c20e0a |
 | Total sampled noise (estimate from .noise) | no higher than 112.1 uV (row noise 120 uV) | 110.94 uV, kT/C 58.84 uV | model, ss_hot, 2c20e0a |
@@ -190,7 +190,7 @@ output (swing) and the fold and SRCx poles (loop).
 | DC gain, +-0.8 V held | 66 dB, carried to the new extremes | 71.75 tt, 72.64 ss_cold, 62.76 ss_hot (misses by 3.2 dB), 72.14 ff_cold dB | the same runs |
 | Fold pole | far above the crossover | 60.8 MHz against 2.05 MHz at ss_hot (29.6 times), 81.8 MHz against 3.31 MHz at ff_cold (24.7 times) | loop, ss_hot and ff_cold, 7b23038 |
 | Pole at SRCx | far above the crossover | 28.3 MHz at ss_hot, 30.8 MHz at ff_cold | the same runs |
-| Output common mode in track | within 30 mV of VCM (row output_cm) | 6.73 mV at ff_cold (7.22 mV before the rework); 0.902-0.906 V in hold at the four corners | function, ff_cold, 7b23038; swing |
+| Output common mode in track | within 30 mV of VCM (row output_cm) | 6.73 mV at ff_cold (7.22 mV before the rework), and 0.902-0.906 V in hold at the four corners | function, ff_cold, 7b23038, and swing |
 | Start-up, held error 100 us after the supply ramp | 2.3 mV (row startup) | 0.1411 mV at ff_cold, the worst of the four corners (tt 0.1287, ss_cold 0.1215, ss_hot 0.1355 mV) | startup, each corner, 7b23038 |
 | Supply rejection | no row reads it | not measured | |
 
