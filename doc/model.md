@@ -68,3 +68,54 @@ at tt, where Ron hardly varies, sets a third of the third harmonic. The model no
 capacitance at each level from the same track run, and the two agree within 0.5 dB at tt,
 ss_cold and ss_hot (datasheet, The model against the transistors).
 
+
+## SNDR at the corners
+
+The table gives the model's SNDR of the test tone at the specification's 0.6 V peak and at
+0.8 V peak, without noise (sndr_distortion_db) and with the estimated noise added
+(sndr_db). Each figure is one `signoff sim signoff/mosh.toml model --corner C` run, with
+`--at amplitude=0.8` for the wider tone, on commit 2c20e0a (2026-12-25), the sampler from
+its extraction and every other block schematic, reltol 1e-5.
+
+| corner | 0.6 V, no noise | 0.6 V, with noise | 0.8 V, no noise | 0.8 V, with noise | noise rms |
+|---|---|---|---|---|---|
+| tt | 104.63 dB | 72.56 dB | 99.60 dB | 75.03 dB | 101.58 uV |
+| ss_cold | 98.40 dB | 74.09 dB | 96.26 dB | 76.56 dB | 84.95 uV |
+| ss_hot | 101.29 dB | 71.79 dB | 92.08 dB | 74.19 dB | 110.94 uV |
+| ff_cold | 105.22 dB | 73.21 dB | 101.14 dB | 75.69 dB | 94.26 uV |
+
+Noise sets the SNDR at every corner. Distortion alone stays above 92 dB, so the wider tone
+gains about 2.5 dB with noise, while its distortion grows by 2 to 9 dB. The most is at
+ss_hot, where the OTA's swing is tightest (doc/range.md). The model alone would allow the
+0.8 V tone at every corner. The range reached at 1.62 V is set by the summing-node floor and
+the OTA's swing instead, which the model does not see.
+
+## Planted fault
+
+The model's row catches a slip in the OTA's bias (vbnc_three_units,
+tests/cases/faults/vbnc_three_units.patch). The NMOS cascode bias in cells/mosh_bias.spice
+is fed by three tail units, as the tail bias just above it, instead of two. Its sink unit
+xnrep is then asked for 1 uA, the reference current itself, so NRX is left between two
+matched current sources and VBNC rises by 0.28 V (ss_cold) to 0.61 V (ff_cold). With the
+outputs at VCM the NMOS cascodes stay in saturation, 110 to 359 mV above Vdsat over the
+corners, so every block run of the model completes. When an output swings below VCM they
+leave it, the OTA's gain falls at the ends of its sweep, and the residual term bends the
+transfer into a third harmonic near -57 dBc. The bias voltages and margins here were read
+at the operating point of the hold deck (model/decks/hold.sp) with the slip in place.
+
+| corner | sndr_db, clean | sndr_db, with the slip | hd3, with the slip | a0_db, clean / with the slip |
+|---|---|---|---|---|
+| tt | 72.56 dB | 57.99 dB | -58.23 dBc | 74.06 / 70.82 |
+| ss_cold | 74.09 dB | 73.82 dB | -96.63 dBc | 74.56 / 76.50 |
+| ss_hot | 71.79 dB | 56.61 dB | -56.81 dBc | 74.24 / 65.69 |
+| ff_cold | 73.21 dB | 55.96 dB | -56.23 dBc | 73.17 / 68.70 |
+
+The clean column is the table above. The slip's column comes from a copy of commit 2c20e0a
+with the patch applied by `patch -p1`, each corner run as `signoff sim signoff/mosh.toml model --corner C` (0.6 V
+peak, sampler from its extraction). The 0.62 V tone of range_sndr fails at the same three
+corners (57.60, 56.31 and 55.89 dB). At ss_cold, where VBNC rises least, the cascodes keep
+359 mV above Vdsat at VCM, more than each output's 0.3 V swing, and the figure hardly moves. On the same copy the swing
+bench at tt (`--at vpk=0.6`) reads -127 mV at xncasn and xncasp on the low output, against
++65 mV on the clean tree.
+In sign-off the faults check plants the patch in a copy of the project together with the
+other faults, and runs the sndr row there at every corner (fails = "spec:sndr").
