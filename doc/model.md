@@ -111,11 +111,12 @@ at the operating point of the hold deck (model/decks/hold.sp) with the slip in p
 | ff_cold | 73.21 dB | 55.96 dB | -56.23 dBc | 73.17 / 68.70 |
 
 The clean column is the table above. The slip's column comes from a copy of commit 2c20e0a
-with the patch applied by `patch -p1`, each corner run as `signoff sim signoff/mosh.toml model --corner C` (0.6 V
-peak, sampler from its extraction). The 0.62 V tone of range_sndr fails at the same three
-corners (57.60, 56.31 and 55.89 dB). At ss_cold, where VBNC rises least, the cascodes keep
-359 mV above Vdsat at VCM, more than each output's 0.3 V swing, and the figure hardly moves. On the same copy the swing
-bench at tt (`--at vpk=0.6`) reads -127 mV at xncasn and xncasp on the low output, against
-+65 mV on the clean tree.
+with the patch applied by `patch -p1`, each corner run as `signoff sim signoff/mosh.toml
+model --corner C` (0.6 V peak, sampler from its extraction). The 0.62 V tone of range_sndr
+fails at the same three corners (57.60, 56.31 and 55.89 dB). At ss_cold, where VBNC rises
+least, the cascodes keep 359 mV above Vdsat at VCM, more than each output's 0.3 V swing, and
+the figure hardly moves. On the same copy the swing bench at tt (`--at vpk=0.6`) reads -127
+mV at xncasn and xncasp on the low output, against +65 mV on the clean tree.
+
 In sign-off the faults check plants the patch in a copy of the project together with the
 other faults, and runs the sndr row there at every corner (fails = "spec:sndr").
