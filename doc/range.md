@@ -40,20 +40,53 @@ bench.
 
 ## Results
 
-range_v is 0.62 V with the bootstrapped switch, bound by the OTA's PMOS cascode on the high
-output at ss_hot. At ss_cold the summing-node floor allows 0.73 V. Before the switch and the
-two bias changes below, range_v was 0.58 V, bound by the same cascode (the first bias, below).
-The target of +-0.8 V is not reached and stays on the pending list. These runs predate the
-OTA's output-stage rework (commit c7f8393), which keeps condition (c) at 0.8 V at both corners
-(the OTA's output stage for +-0.8 V, below); `make range` has not been run again on it.
+range_v is 0.81 V, and the +-0.8 V target is reached at both corners. The OTA's swing at
+ss_hot binds: the NMOS cascode on the low output keeps 52.49 mV at 0.81 V and 47.55 mV at
+0.82 V. At ss_cold the summing-node floor binds next, at 0.86 V. The model's SNDR does not bind
+anywhere in the sweep. Three changes made the step from 0.62 V: the OTA's output stage and its
+cascode biases (below), and a two-step S2 that makes the kick at the flip smaller (below). The
+5 V devices that went into the bootstrap in the same step (doc/boot.md) do not move the range.
 
 | circuit | ss_cold | ss_hot | range_v | binds |
 |---|---|---|---|---|
 | gate S1 alone, first bias (commit b3f895c, schematic, (b) and (c)) | 0.63 V, floor | 0.58 V, OTA swing | 0.58 V | OTA swing at ss_hot |
 | gate S1 with Msw, first bias (schematic, (b) and (c)) | 0.65 V, floor | 0.58 V, OTA swing | 0.58 V | OTA swing at ss_hot |
 | gate S1 with Msw, VCMI at 10/18 of VCM, xpbpt L = 7 um (extracted core, all three) | 0.73 V, floor | 0.62 V, OTA swing | 0.62 V | OTA swing at ss_hot |
+| two-step S2, reworked OTA output stage, bootstrap with 5 V devices (extracted core, all three) | 0.86 V, floor | 0.81 V, OTA swing | 0.81 V | OTA swing at ss_hot |
 
-The last row is `make range` (scripts/range.py -j 6) on commit e23b42c, 2026-12-24, with the
+The last row is `make range` (scripts/range.py -j 2) on commit 2c20e0a, 2026-12-25, with the
+sampler from its extraction and every other block schematic, reltol 1e-5:
+
+| peak | model SNDR ss_cold | model SNDR ss_hot | floor ss_cold | floor ss_hot | OTA margin ss_cold | OTA margin ss_hot |
+|---|---|---|---|---|---|---|
+| 0.60 V | 74.09 dB | 71.79 dB | 253.79 mV | 297.44 mV | 66.31 mV | 74.19 mV |
+| 0.65 V | 74.78 dB | 72.48 dB | 235.46 mV | 278.88 mV | 66.22 mV | 74.02 mV |
+| 0.70 V | 75.42 dB | 73.11 dB | 216.32 mV | 259.59 mV | 66.12 mV | 73.81 mV |
+| 0.75 V | 76.01 dB | 73.68 dB | 196.31 mV | 239.67 mV | 66.01 mV | 73.52 mV |
+| 0.80 V | 76.56 dB | 74.19 dB | 175.73 mV | 219.24 mV | 65.87 mV | 57.43 mV |
+| 0.81 V | 76.66 dB | 74.28 dB | 171.63 mV | 215.03 mV | 65.84 mV | 52.49 mV |
+| 0.82 V | 76.76 dB | 74.36 dB | 167.51 mV | 210.94 mV | 65.81 mV | 47.55 mV (fails) |
+| 0.83 V | 76.87 dB | 74.44 dB | 163.33 mV | 206.73 mV | 65.77 mV | 42.61 mV (fails) |
+| 0.84 V | 76.97 dB | 74.51 dB | 158.96 mV | 202.46 mV | 65.74 mV | 37.69 mV (fails) |
+| 0.85 V | 77.07 dB | 74.57 dB | 154.67 mV | 198.34 mV | 65.70 mV | 32.78 mV (fails) |
+| 0.86 V | 77.17 dB | 74.61 dB | 150.42 mV | 194.04 mV | 65.65 mV | 27.87 mV (fails) |
+| 0.87 V | 77.26 dB | 74.64 dB | 146.16 mV (fails) | 189.75 mV | 65.61 mV | 22.98 mV (fails) |
+| 0.88 V | 77.36 dB | 74.65 dB | 142.02 mV (fails) | 185.50 mV | 65.56 mV | 18.11 mV (fails) |
+| 0.89 V | 77.45 dB | 74.62 dB | 137.77 mV (fails) | 181.22 mV | 65.50 mV | 13.26 mV (fails) |
+| 0.90 V | 77.55 dB | 74.56 dB | 133.31 mV (fails) | 176.95 mV | 65.45 mV | 8.42 mV (fails) |
+
+The floor is applied at 1.1 P, so the floor column at 0.80 V is the sum bench at 0.88 V. The
+model's SNDR includes its noise estimate; without noise it reads 96.26 dB at ss_cold and
+92.08 dB at ss_hot at 0.8 V (doc/model.md).
+
+The rows range_sndr, range_sum_floor and range_ota_swing of signoff/mosh.toml now hold the
+three conditions at 0.8 V (the floor at 0.88 V) at every corner. At tt and ff_cold the floor
+at 0.88 V reads 199.69 and 190.06 mV (`signoff sim signoff/mosh.toml sum --corner
+tt,ff_cold --at vpk=0.88`, commit 3302f99, the same circuit).
+
+### Before this step
+
+The range of commit e23b42c came from `make range` (scripts/range.py -j 6) on commit e23b42c, 2026-12-24, with the
 sampler from its extraction and every other block schematic, reltol 1e-5:
 
 | peak | model SNDR ss_cold | model SNDR ss_hot | floor ss_cold | floor ss_hot | OTA margin ss_cold | OTA margin ss_hot |
@@ -80,10 +113,6 @@ OTA transfer (model/decks/ota_dc.sp) was swept only to +-0.72 V. The sweep now r
 76.50 dB at ss_cold and 71.69 and 73.55 dB at ss_hot (`signoff sim signoff/mosh.toml model
 --corner ss_cold,ss_hot --at amplitude=0.6,0.8`, extracted core); the figures at 0.6 V are those
 of the narrower sweep.
-
-The rows range_sndr, range_sum_floor and range_ota_swing of signoff/mosh.toml hold the three
-conditions at 0.62 V (the floor at 0.682 V) at every corner, so a later change cannot narrow
-the range without failing CI.
 
 ## Before: the first bias
 
@@ -135,11 +164,61 @@ to 0.65 V, but it cannot move the range, since ss_hot binds first in both circui
 3. L = 6 um (a scratch copy of the bias block, schematic): the branch sources at ss_cold fell
    to 36.7 mV, past the 50 mV limit, so it was not kept.
 
-Both kept changes together give 0.62 V. Going further needs the OTA's branch PMOS devices at
+Both kept changes together gave 0.62 V. Going further needed the OTA's branch PMOS devices at
 lower Vdsat (wider, deeper in weak inversion) or a lower output common mode, and each touches
 the OTA's offset, noise and phase-margin budgets; and past about 0.74 V a smaller kick at the
-flip, since a VCMI near 0.55 V would leave its window.
+flip, since a VCMI near 0.55 V would leave its window. Both were done in the next step (the
+sections below).
 
+
+## The summing-node floor: S2 in two steps
+
+At the flip each bottom plate goes from its sample to the output, which starts near VCM, and
+the summing node follows through Cs before the loop can pull it back. With S2 switching in
+about 1 ns and the OTA slewing well under 1 V/us, SUMx took the whole step: about 0.46 V of dip
+for each volt of P, 118.86 mV at 0.88 V applied at ss_cold against the 150 mV of condition (b).
+Slowing PH2 itself would have cost the hold window (design review RG-1), so S2 now closes in two
+steps inside the sampler:
+
+| device | W/L (um) | gate | role |
+|---|---|---|---|
+| xs2wp, xs2wn | 0.5/0.5 lvt PMOS | PH2B | weak device, closes on the PH2 edge and lets the output take the plate slowly |
+| xs2np, xs2nn | 3/0.5 lvt NMOS | FLIP | main switch, 3.7 kOhm at most over 0.6-1.2 V at ss_cold with the PMOS |
+| xs2pp, xs2pn | 6/0.35 lvt PMOS | FLIPB | main switch, PMOS half |
+| xflsp | 0.42/5 hvt PMOS | PH2B | charges FLIP slowly once PH2B falls, 64-188 ns over the corners |
+| xflcn | 3.4/2.8 NMOS, as a capacitor | | FLIP's delay capacitance |
+| xflrn | 2/0.15 NMOS | PH2B | pulls FLIP down within about 1 ns when PH2B rises, so S2 still opens on PH2's edge |
+| xflbn, xflbp | 1/0.15, 2/0.15 | FLIP | FLIPB for the main PMOS |
+
+The weak device limits the current into the plate, so the output follows it with the OTA
+instead of the summing node taking the step. The delay devices are drawn beside S4 in
+layout/mosh_sampler.py.
+
+The floor at 0.88 V applied rose from 118.86 mV (commit e23b42c) to 181.6 mV at ss_cold and
+222.3 mV at ss_hot with the two-step S2 and the earlier OTA (sum bench, commit 0321e4d), and
+reads 175.73 and 219.24 mV with the reworked OTA as well (the Results table, commit 2c20e0a).
+
+What it costs, from the clock bench at three corners and the step bench at two (`signoff sim
+signoff/mosh.toml clock --corner ss_cold,ss_hot,ff_cold` and `step --corner ss_cold,ss_hot`,
+commit 3302f99, the circuit of 2c20e0a, sampler extracted). The clock rows now measure at S2's
+own gates, FLIP and FLIPB included.
+
+| figure | ss_cold | ss_hot | ff_cold | limit | single S2 on PH2 (run of 515ecf7, worst corner) |
+|---|---|---|---|---|---|
+| non_overlap, PH1 to the first of S2's gates | 6.04 ns | 7.34 ns | 2.49 ns | at least 1 ns | 2.98 ns at ff_cold |
+| hold_window, weak device closed to the first gate opening | 2.4851 us | 2.48291 us | 2.49349 us | at least 2.45 us | 2.4828 us at ss_hot |
+| hold_main_us, main switch's share | 2.13474 us | 2.21835 us | 2.37361 us | | |
+| t_flip_ns, PH2B to FLIPB falling | 187.5 ns | 151.2 ns | 63.9 ns | | |
+| output_valid, CLK rising to S2 starting to open | 0.81 ns | 0.80 ns | 0.41 ns | at least 0 ns | 0.15 ns at ff_cold |
+| early_gap | 5.847 ns | 6.399 ns | 2.408 ns | 1 to 15 ns | 2.412 ns at ff_cold |
+| settling, held error change in the last part of hold | 0 mV | 0.0001 mV | | at most 0.6 mV | 0 mV at every corner |
+
+The hold window is measured from the weak device, which closes on the PH2 edge as S2 did, so
+it is where it was. The main switch carries the held output from 64 to 188 ns later, still more
+than 2.1 us before the end of hold. The SAR's time from CLK rising to S2 opening grows by a few
+tenths of a ns, because FLIP's reset runs behind PH2B; it stays positive at every corner. The
+loop's phase margins with the reworked OTA are in the budgets table below (86.65 deg at ss_hot
+in hold).
 
 ## The OTA's output stage for +-0.8 V
 
