@@ -359,3 +359,34 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        samples to discard; the rule in the datasheet.
      - the switch record
      - later: the power modes step
+   * - RG-1
+     - A slower PH2 alone does not shrink the flip's kick: the plate switches in about 1 ns and
+       the OTA cannot follow, and the 58 ns that would be needed take hold_window below its
+       limit.
+     - high
+     - S2 in two steps inside the sampler: a weak PMOS on PH2B closes on the PH2 edge and the
+       main switch follows on a local delayed phase (FLIP, FLIPB) 64-188 ns later; hold_window,
+       non_overlap and output_valid measured at S2's own gates.
+     - rows ``range_sum_floor`` (0.88 V), ``hold_window``, ``non_overlap``, ``output_valid``;
+       ``doc/range.md``
+     - covered; the floor at 0.88 V reads 175.73 mV at ss_cold (118.86 mV before), hold_window
+       2.48291 us at ss_hot
+   * - RG-2
+     - Deeper weak inversion at the branch sources costs about 22 % of OTA noise power.
+     - medium
+     - The 0.32 V split unevenly: PMOS cascodes of 6 x 16/1 um deep in weak inversion, branch
+       sources of 6 x 2.5/2 um near their former inversion, cascode biases from replicas of the
+       devices they protect.
+     - rows ``noise``, ``range_ota_swing`` (0.8 V); the OTA's budgets in ``doc/range.md``
+     - covered; OTA noise in hold 94.05 uV and total 110.94 uV at ss_hot (95.4 and 112.1 uV
+       before); DC gain at +-0.8 V 62.76 dB at ss_hot, 3.2 dB under the 66 dB design figure
+       (``doc/failures.md``)
+RG3_PLACEHOLDER
+   * - RG-4
+     - No input-path slip fails the model's SNDR row.
+     - medium
+     - A slip in the OTA's bias: the NMOS cascode bias fed by three tail units instead of two,
+       so the NMOS cascodes leave saturation as an output swings low.
+     - fault ``vbnc_three_units`` (row ``sndr``)
+     - covered; with the slip the model reads 57.99 dB at tt, 56.61 dB at ss_hot and 55.96 dB
+       at ff_cold (``doc/model.md``); ``s1p_one_finger`` stays a listed miss
