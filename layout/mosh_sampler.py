@@ -41,7 +41,10 @@ YB = H + 4.8            # lower met1 bus
 YT = YB + 3.9           # top edge of every diffusion
 SD = 0.6
 X3 = 0.0                # S3, over the summing-node exit
-RAILS = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUT", "BP", "FLIP", "FLIPB"]
+# PH1B runs between VDD and VSS: beside PH1 or PH2 it was kicked past the supply at their
+# edges, and its gates in the bootstrap have a rail on their other side. PH1E keeps VSS and
+# PH1, which falls only while PH1E is already low.
+RAILS = ["VCMI", "VDD", "PH1B", "VSS", "PH1E", "PH1", "OUT", "BP", "FLIP", "FLIPB", "PH2B", "PH2"]
 RAIL_Y0, RAIL_W, RAIL_P = YT + 3.2, 0.6, 1.1
 TOP = RAIL_Y0 + (len(RAILS) - 1) * RAIL_P + RAIL_W
 
@@ -54,7 +57,7 @@ XC = W + GAP + WD + 1.48          # Cb's capm, its met3 1.2 um from the right du
 YC = YB - 0.6 - CB
 
 # ---------------------------------------------------------------- lines down the right side
-LINES = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUTA", "OUTB", "FLIP", "FLIPB"]
+LINES = ["VCMI", "VDD", "PH1B", "VSS", "PH1E", "PH1", "OUTA", "OUTB", "FLIP", "FLIPB", "PH2B", "PH2"]
 LINE_X0, LINE_W, LINE_P = XC + CB + 1.02, 0.5, 0.9
 XL = -4.0
 XR = LINE_X0 + (len(LINES) - 1) * LINE_P + LINE_W / 2 + 0.2
