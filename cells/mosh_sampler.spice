@@ -39,9 +39,9 @@ xmswp INP GATEP BPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 xcbp BOOTTP BOOTBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * charger: PMOS, gate on GATEP, well on the boosted plate; an NMOS would reach only 0.95 V at ss_cold.
 * A 5 V device, since its VSG passes VDD while the gate falls under a still boosted plate.
-* W = 3 um brings the plate down behind the gate; at W = 1 um xpassp, across the same two
-* nets, stood 1.28 VDD at ss_cold
-xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W = 4.5 um: at turn-off the plate must follow the gate down, or xpassp stands VDD plus the
+* floating bottom plate across drain and source (1.28 VDD at W = 1 um, 1.04 at 3 um, ss_cold)
+xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx
 xbotp BOOTBP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bottom plate onto the input in track; xink pulls it up as the boost starts, so it never
@@ -72,7 +72,7 @@ xprepp VDD PH1 OFFMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * Msw N and its bootstrap
 xmswn INN GATEN BPN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbn BOOTTN BOOTBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinn BOOTBN GATEN INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinkn BOOTBN PH1DN INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
