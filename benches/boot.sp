@@ -85,15 +85,15 @@ let vgs_min_ratio = vgs_low/supply
 * +-vpk (20 to 35 us, each edge included); one entry a device: name, drain, gate, source, and
 * 1 for a 5 V device. The 1.8 V devices are judged against VDD, the 5 V ones against their
 * own rating. The 1.8 V figure without the first 50 ns after each CLK edge is printed beside it.
-set dev = ( xmswp xchgp xbotp xinp xinkp xpassp xpupp xkickp xpgp xdlynp xdlypp xoffap xoffbp xprepp )
-set drn = ( INP VDD xdut.BOOTBP xdut.BOOTBP xdut.BOOTBP xdut.BOOTTP xdut.PASSGP xdut.PASSGP xdut.PASSGP xdut.PH1DP xdut.PH1DP xdut.GATEP xdut.OFFMP VDD )
-set gat = ( xdut.GATEP xdut.GATEP PH2 xdut.GATEP xdut.PH1DP xdut.PASSGP xdut.PH1DP xdut.PH1DP xdut.GATEP PH1B PH1B VDD PH1B PH1 )
-set src = ( xdut.BPP xdut.BOOTTP VSS INP INP xdut.GATEP VDD xdut.BOOTBP xdut.BOOTBP VSS VDD xdut.OFFMP VSS xdut.OFFMP )
-set devn = ( xmswn xchgn xbotn xinn xinkn xpassn xpupn xkickn xpgn xdlynn xdlypn xoffan xoffbn xprepn )
-set drnn = ( INN VDD xdut.BOOTBN xdut.BOOTBN xdut.BOOTBN xdut.BOOTTN xdut.PASSGN xdut.PASSGN xdut.PASSGN xdut.PH1DN xdut.PH1DN xdut.GATEN xdut.OFFMN VDD )
-set gatn = ( xdut.GATEN xdut.GATEN PH2 xdut.GATEN xdut.PH1DN xdut.PASSGN xdut.PH1DN xdut.PH1DN xdut.GATEN PH1B PH1B VDD PH1B PH1 )
-set srcn = ( xdut.BPN xdut.BOOTTN VSS INN INN xdut.GATEN VDD xdut.BOOTBN xdut.BOOTBN VSS VDD xdut.OFFMN VSS xdut.OFFMN )
-set thick = ( 0 1 0 0 0 0 0 0 0 0 0 1 0 0 )
+set dev = ( xmswp xchgp xbotp xinp xinkp xpassp xpupp xkickp xpgp xdlynp xdlypp xoffap xoffbp xprepp xloadp )
+set drn = ( INP VDD xdut.BOOTBP xdut.BOOTBP xdut.BOOTBP xdut.BOOTTP xdut.PASSGP xdut.PASSGP xdut.PASSGP xdut.PH1DP xdut.PH1DP xdut.GATEP xdut.OFFMP VDD VSS )
+set gat = ( xdut.GATEP xdut.GATEP PH2 xdut.GATEP xdut.PH1DP xdut.PASSGP xdut.PH1DP xdut.PH1DP xdut.GATEP PH1B PH1B VDD PH1B PH1 xdut.PH1DP )
+set src = ( xdut.BPP xdut.BOOTTP VSS INP INP xdut.GATEP VDD xdut.BOOTBP xdut.BOOTBP VSS VDD xdut.OFFMP VSS xdut.OFFMP VSS )
+set devn = ( xmswn xchgn xbotn xinn xinkn xpassn xpupn xkickn xpgn xdlynn xdlypn xoffan xoffbn xprepn xloadn )
+set drnn = ( INN VDD xdut.BOOTBN xdut.BOOTBN xdut.BOOTBN xdut.BOOTTN xdut.PASSGN xdut.PASSGN xdut.PASSGN xdut.PH1DN xdut.PH1DN xdut.GATEN xdut.OFFMN VDD VSS )
+set gatn = ( xdut.GATEN xdut.GATEN PH2 xdut.GATEN xdut.PH1DN xdut.PASSGN xdut.PH1DN xdut.PH1DN xdut.GATEN PH1B PH1B VDD PH1B PH1 xdut.PH1DN )
+set srcn = ( xdut.BPN xdut.BOOTTN VSS INN INN xdut.GATEN VDD xdut.BOOTBN xdut.BOOTBN VSS VDD xdut.OFFMN VSS xdut.OFFMN VSS )
+set thick = ( 0 1 0 0 0 0 0 0 0 0 0 1 0 0 0 )
 set terminals = ( vgs vgd vds )
 let whole = (time gt 19.9u) * (time lt 35.1u)
 let quiet = whole
@@ -107,7 +107,7 @@ let stress_quiet = 0
 set stress_at = none
 set stress_5v_at = none
 set stress_quiet_at = none
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach pair 1 2 3
     if $pair = 1
       let across_p = abs(v($gat[$k]) - v($src[$k]))

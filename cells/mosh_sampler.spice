@@ -50,7 +50,7 @@ xinp BOOTBP GATEP INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xinkp BOOTBP PH1DP INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass PMOS, boosted plate onto the gate; its gate PASSGP sits at VDD in hold, on the input in track
 xpassp BOOTTP PASSGP GATEP BOOTTP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpupp PASSGP PH1DP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpupp PASSGP PH1DP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * PASSGP to the bottom plate: PH1DP starts the boost, the boosted gate finishes it above VDD - Vth
 xkickp PASSGP PH1DP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpgp PASSGP GATEP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -59,7 +59,11 @@ xpgp PASSGP GATEP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 * gate from the off stack; started on PH1, it lifted the plate while the stack still held
 * the gate at VSS, and xpassp stood 1.17 VDD across drain and source.
 xdlynp PH1DP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdlypp PH1DP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PH1DP is a small net beside the boosted ones: the rising plate and gate in track, and PH1B's
+* edge through this inverter at turn-off, lifted it 40 mV over VDD. W = 3 um holds it at VDD,
+* and xloadp, about 25 fF of gate, takes the rest of the kick
+xdlypp PH1DP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadp VSS PH1DP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
 
 * gate to VSS in hold through two NMOS. The upper one is a 5 V device: when PH1B rises it
 * holds the boosted gate less VSS, up to 2.9 V, for a few ns. W/L = 1/0.5: the gate falls below
@@ -77,11 +81,12 @@ xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xinn BOOTBN GATEN INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinkn BOOTBN PH1DN INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpassn BOOTTN PASSGN GATEN BOOTTN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpupn PASSGN PH1DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpupn PASSGN PH1DN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkickn PASSGN PH1DN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpgn PASSGN GATEN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdlynn PH1DN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdlypn PH1DN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlypn PH1DN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadn VSS PH1DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
 xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffbn OFFMN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprepn VDD PH1 OFFMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

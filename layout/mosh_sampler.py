@@ -285,6 +285,29 @@ def strip(x0, wf, kind, regions, gates, tap, l=0.15):
     return xe
 
 
+def load(x0, y0, wf, l, net, vss_x):
+    """NMOS gate capacitance on a track net, under the strip above it: both ends joined by
+    li over the gate and taken up on met1 to the VSS region of that strip at vss_x."""
+    xe = x0 + 2 * SD + l
+    box("diff", x0, y0, xe, y0 + wf)
+    box("nsdm", x0 - 0.125, y0 - 0.125, xe + 0.125, y0 + wf + 0.125)
+    for cx in (x0 + SD / 2, xe - SD / 2):
+        n = int((wf - 0.26 - 0.17) / 0.36 + 1e-6) + 1
+        ys = y0 + (wf - (n - 1) * 0.36 - 0.17) / 2
+        for k in range(n):
+            box("licon", cx - 0.085, ys + k * 0.36, cx + 0.085, ys + k * 0.36 + 0.17)
+        box("li", cx - 0.165, ys - 0.08, cx + 0.165, y0 + wf + 0.6)
+    box("li", x0 + SD / 2 - 0.165, y0 + wf + 0.3, max(xe - SD / 2, vss_x) + 0.165, y0 + wf + 0.6)
+    sq("mcon", vss_x, y0 + wf + 0.45, 0.17)
+    box("m1", vss_x - 0.145, y0 + wf + 0.28, vss_x + 0.145, YT - 0.6)
+    xg = x0 + SD
+    gx = xg + l / 2
+    box("poly", xg, y0 - 0.4, xg + l, y0 + wf + 0.13)
+    poly_pad(gx, y0 - 0.4)
+    stack(gx, y0 - 0.4, "li", "m1")
+    to_track(gx, y0 - 0.4, net)
+
+
 # ---------------------------------------------------------------- flip stage devices
 def fet(x0, wf, l, kind, vt, nets, sd=0.6):
     """One transistor, source, gate and drain each up on met2 to its rail (nets in that order).
@@ -470,10 +493,11 @@ def half(side):
     strip(45.7, 1.0, "n", ["VSS", "BOOTB", "IN", "BOOTB", "IN"], ["PH2", "GATE", "GATE", "PH1D"], "VSS")
     strip(52.7, 0.5, "n", ["PASSG", "BOOTB", "PASSG"], ["PH1D", "GATE"], "VSS")
     strip(57.6, 1.0, "n", ["VDD", "OFFM", "VSS", "PH1D"], ["PH1", "PH1B", "PH1B"], "VSS")
+    load(57.25, YB + 0.7, 1.5, 2.0, "PH1D", 60.15)
     strip(62.95, 1.0, "n", ["GATE", "OFFM"], ["VDD"], None, l=0.5)
     strip(66.6, 4.5, "p", ["VDD", "BOOTT"], ["GATE"], "BOOTT", l=0.5)
     box("hvi", 62.55, YT - 5.0, 70.0, YT + 3.05)
-    strip(72.9, 1.0, "p", ["PASSG", "VDD", "PH1D"], ["PH1D", "PH1B"], "VDD")
+    strip(72.9, 3.0, "p", ["PASSG", "VDD", "PH1D"], ["PH1D", "PH1B"], "VDD")
     strip(79.2, 1.0, "p", ["BOOTT", "GATE", "BOOTT"], ["PASSG", "PASSG"], "BOOTT")
     box("m1", min(offm_x) - 0.145, YT + 1.1, max(offm_x) + 0.145, YT + 1.5)
     label("m1", "OFFM" + side, (min(offm_x) + max(offm_x)) / 2, YT + 1.3)
