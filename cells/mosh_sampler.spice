@@ -42,8 +42,11 @@ xcbp BOOTTP BOOTBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * W = 4.5 um: at turn-off the plate must follow the gate down, or xpassp stands VDD plus the
 * floating bottom plate across drain and source (1.28 VDD at W = 1 um, 1.04 at 3 um, ss_cold)
 xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx
-xbotp BOOTBP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx.
+* W = 0.5 um: the plate steps down from what Cb lost to the gate in track, and the top plate
+* follows until the charger catches it; at W = 1 um that dip pulled GATEP 28 mV below VSS
+* through the charger's channel
+xbotp BOOTBP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bottom plate onto the input in track; xink pulls it up as the boost starts, so it never
 * floats below VSS while Cb shares its charge with the gate
 xinp BOOTBP GATEP INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,7 +80,7 @@ xprepp VDD PH1 OFFMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmswn INN GATEN BPN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbn BOOTTN BOOTBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinn BOOTBN GATEN INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinkn BOOTBN PH1DN INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpassn BOOTTN PASSGN GATEN BOOTTN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

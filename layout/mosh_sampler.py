@@ -490,8 +490,8 @@ def half(side):
     # The 5 V devices (xoffa, xchg) sit together under one HVI, xoffa beside the 1.8 V
     # NMOS whose taps serve it, xchg's n-well 2 um from the 1.8 V wells to its right.
     offm_x.clear()
-    strip(45.7, 1.0, "n", ["VSS", "BOOTB", "IN", "BOOTB", "IN"], ["PH2", "GATE", "GATE", "PH1D"], "VSS")
-    strip(52.7, 0.5, "n", ["PASSG", "BOOTB", "PASSG"], ["PH1D", "GATE"], "VSS")
+    strip(45.7, 1.0, "n", ["BOOTB", "IN", "BOOTB", "IN"], ["GATE", "GATE", "PH1D"], "VSS")
+    strip(51.7, 0.5, "n", ["VSS", "BOOTB", "PASSG", "BOOTB"], ["PH2", "PH1D", "GATE"], "VSS")
     strip(57.6, 1.0, "n", ["VDD", "OFFM", "VSS", "PH1D"], ["PH1", "PH1B", "PH1B"], "VSS")
     load(57.25, YB + 0.7, 1.5, 2.0, "PH1D", 60.15)
     strip(62.95, 1.0, "n", ["GATE", "OFFM"], ["VDD"], None, l=0.5)
