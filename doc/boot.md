@@ -9,31 +9,56 @@ the top of the range.
 ## How it works
 
 In hold, the boot capacitor Cb (400 fF MIM) is charged to VDD. Its top plate BOOTTx is pulled
-to VDD by a PMOS charger whose gate is Msw's gate GATEx (at VSS in hold), and its bottom plate
-BOOTBx goes to VSS through an NMOS on PH2. GATEx is held at VSS through two NMOS in series;
-the upper one has its gate at VDD, and the node between them is OFFMx.
+to VDD by the charger, a 5 V PMOS whose gate is Msw's gate GATEx (at VSS in hold), and its
+bottom plate BOOTBx goes to VSS through a small NMOS on PH2. GATEx is held at VSS by the off
+stack, two NMOS in series with the middle node OFFMx. The upper one is a 5 V device with its
+gate at VDD, the lower one is on PH1B.
 
-When PH1 rises, an NMOS pulls PASSGx (the gate of the pass PMOS) down to the bottom plate, so
-the pass PMOS puts the top plate onto GATEx, while a second NMOS on PH1 (xink) pulls the
-bottom plate up from INx. As GATEx rises, it turns on the NMOS from the bottom plate to INx
-and the NMOS that keeps PASSGx on the bottom plate. Cb then stands between INx and GATEx, and
-Msw sees a VGS close to VDD Cb/(Cb + C_G) whatever the input. When PH1 falls, PASSGx is
-pulled back to VDD and the two-NMOS stack discharges GATEx. In track a PMOS on PH1B (xprep)
-holds OFFMx at VDD, so the stack's upper NMOS stands across GATEx - VDD and not more.
+The boost runs on a local phase PH1Dx, which is PH1B inverted inside the sampler, one for each
+side. When PH1 rises, PH1B falls and releases GATEx from the off stack, and only then does
+PH1Dx rise. PH1Dx pulls PASSGx (the gate of the pass PMOS) down to the bottom plate, so the
+pass PMOS puts the top plate onto GATEx, and a second NMOS on PH1Dx (xink) pulls the bottom
+plate up from INx. As GATEx rises, it turns on the NMOS from the bottom plate to INx and the
+NMOS that keeps PASSGx on the bottom plate. Cb then stands between INx and GATEx, and Msw
+sees a VGS close to VDD Cb/(Cb + C_G) whatever the input. In track an NMOS on PH1 (xprep)
+holds OFFMx near VDD - Vth, so the lower NMOS of the stack never has the full supply across
+it when PH1B's edge arrives.
 
-Msw opens when PH1 falls, after PH1E, so the sampling instant stays on PH1E. Its channel charge
-lands on the floating bottom plate and moves SUMx, not the sample.
+When PH1 falls, PH1B rises. The stack starts to discharge GATEx, and PH1Dx falls, so PASSGx
+returns to VDD and the pass PMOS opens. As GATEx falls, the charger turns on and brings the
+top plate down to VDD. The bottom plate, now floating, follows it down through Cb, and PH2
+takes what is left to VSS a few ns later. Msw opens after PH1E, so the sampling instant stays
+on PH1E. Its channel charge lands on the floating bottom plate and moves SUMx, not the sample.
 
 | net | in hold | in track |
 |---|---|---|
-| GATEx | VSS | INx + about 0.9 VDD |
+| GATEx | VSS | INx + about 0.86 VDD |
 | BOOTTx | VDD | INx + VDD |
 | BOOTBx | VSS | INx |
 | PASSGx | VDD | INx |
-| OFFMx | VSS | VDD |
+| OFFMx | VSS | VDD - Vth |
+| PH1Dx | VSS | VDD |
 
-These five nets and BPx are labelled in the drawn core, so the testbench probes them by name
-in the schematic and in the extraction alike.
+These nets and BPx are labelled in the drawn core, so the testbench probes them by name in the
+schematic and in the extraction alike.
+
+| device | type | W/L (um) | between | gate | role |
+|---|---|---|---|---|---|
+| xmsw | nfet_01v8_lvt | 10/0.15 | INx, BPx | GATEx | the switch |
+| xcb | cap_mim_m3_1 | 14 x 14 | BOOTTx, BOOTBx | | boot capacitor |
+| xchg | pfet_g5v0d10v5 | 4.5/0.5 | VDD, BOOTTx | GATEx | charger, well on BOOTTx |
+| xbot | nfet_01v8 | 0.5/0.15 | BOOTBx, VSS | PH2 | bottom plate to VSS in hold |
+| xin | nfet_01v8 | 2/0.15 | BOOTBx, INx | GATEx | bottom plate on the input in track |
+| xink | nfet_01v8 | 1/0.15 | BOOTBx, INx | PH1Dx | the same as the boost starts |
+| xpass | pfet_01v8 | 2/0.15 | BOOTTx, GATEx | PASSGx | top plate onto the gate, well on BOOTTx |
+| xpup | pfet_01v8 | 3/0.15 | PASSGx, VDD | PH1Dx | pass PMOS off in hold |
+| xkick | nfet_01v8 | 0.5/0.15 | PASSGx, BOOTBx | PH1Dx | starts the boost |
+| xpg | nfet_01v8 | 0.5/0.15 | PASSGx, BOOTBx | GATEx | keeps the pass PMOS on |
+| xdlyn, xdlyp | nfet_01v8, pfet_01v8 | 1/0.15, 3/0.15 | PH1Dx | PH1B | local boost phase |
+| xload | nfet_01v8 | 1.5/2 | VSS | PH1Dx | about 25 fF of gate on PH1Dx |
+| xoffa | nfet_g5v0d10v5 | 1/0.5 | GATEx, OFFMx | VDD | off stack, upper |
+| xoffb | nfet_01v8 | 1/0.15 | OFFMx, VSS | PH1B | off stack, lower |
+| xprep | nfet_01v8 | 1/0.15 | VDD, OFFMx | PH1 | stack's middle node in track |
 
 ## Testbench
 
@@ -41,67 +66,101 @@ benches/boot.sp drives the sampler from the clock generator alone, not from mosh
 bootstrap connects only to INx, BPx and the phases, so ideal sources stand in for the OTA
 outputs (VCM in track, moving to the sample just taken in hold), the CMFB and VCMI (0.5 V).
 There is no common-mode loop to settle, so 35 us of simulated time is enough and a corner takes
-about 9 s. Cb is charged by the first hold, and the first track read is at 10 us.
+about 12 s. Cb is charged by the first hold, and the first track read is at 10 us.
 
 The input goes through 1 kOhm a side, as in every transient bench. Each track phase has one
-level (-0.66, 0 and +0.66 V differential, 10 % over the full scale), and the level moves in
-the middle of the hold before it, over 1 us. In hold, Msw then has one end of the range on its
-input side and the other on BPx, as a fast sine would give it.
+level (-vpk, 0 and +vpk differential, vpk = 0.66 V by default, 10 % over the full scale), and
+the level moves in the middle of the hold before it, over 1 us. In hold, Msw then has one end
+of the range on its input side and the other on BPx, as a fast sine would give it.
 
 | figure | meaning |
 |---|---|
-| vgs_LEVEL_SIDE | lowest VGS of Msw over the last 2 us of the track at that level (m0p66, 0, p0p66), from the gate to INx (in_p, in_n) and to BPx (bp_p, bp_n), in V |
-| vgs_min_ratio | the lowest of these twelve, divided by the corner's VDD (row boot_vgs, at least 0.8) |
-| stress_ratio | largest \|VGS\|, \|VGD\| or \|VDS\| of Msw and of every bootstrap transistor on both sides, over three whole periods at +-0.66 V (20 to 35 us, every clock edge included), divided by VDD (row boot_stress, at most 1.0) |
-| stress_at | the device and terminal pair that gives stress_ratio |
-| stress_quiet_ratio, stress_quiet_at | the same without the first 50 ns after each CLK edge, for the record |
-| over_vdd_ns | the longest time that one terminal pair of one device stands 10 mV or more over VDD in those periods, for the record |
-| cb_max_v, gate_max_v, bottom_min_v | Cb's voltage, the highest GATEP and the lowest BOOTBP over those periods, for the record |
+| vgs_min_ratio | lowest VGS of Msw over the last 2 us of the track at each level, gate to INx and to BPx, both sides, divided by VDD (row boot_vgs, at least 0.8) |
+| stress_ratio, stress_at | largest \|VGS\|, \|VGD\| or \|VDS\| of Msw and of every 1.8 V bootstrap device on both sides, over three whole periods at +-vpk (20 to 35 us, every clock edge included), divided by VDD, and the device and pair that give it (row boot_stress, at most 1.0) |
+| stress_5v_ratio | the same for the two 5 V devices a side, divided by their 5.5 V gate rating (row boot_stress_5v, at most 1.0) |
+| turnoff_lead_ns | at each turn-off, the time from GATEx falling through Msw's threshold above the lower of its two ends to PH2 reaching 10 % (row boot_turnoff, at least 0) |
+| over_vdd_ns | the longest time that one terminal pair of one 1.8 V device stands 10 mV or more over VDD in those periods, for the record |
+| in_kick_mv | largest move of INx within 50 ns after PH1 falls, for the record |
+| stress_quiet_ratio | stress_ratio without the first 50 ns after each CLK edge, for the record |
 
-The device list in the deck follows cells/mosh_sampler.spice, one entry a device with its
-drain, gate and source. A device added to the bootstrap must be added to that list too.
+The 5 V rating and its citation are in the deck. The device list in the deck follows
+cells/mosh_sampler.spice, one entry a device with its drain, gate and source. A device added
+to the bootstrap must be added to that list too.
 
 ## Results
 
-Extracted core (sampler from its drawn layout), clean-clone run of commit 1774174 with
-`bash .ci/run`, 2026-12-24, reltol 1e-5, nominal devices.
+`signoff sim signoff/mosh.toml boot --corner CORNER` on commit 8caf3e0, 2026-12-25: the sampler
+extracted from its drawn layout (capacitance only), the clock generator and the kit inverter
+schematic, reltol 1e-5, nominal devices.
 
-| corner | VDD | lowest VGS | vgs_min_ratio | stress_ratio | at | stress_quiet_ratio | over_vdd_ns | highest gate | lowest bottom plate |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V | 1.563 V | 0.868 | 1.231 | xoffan VDS | 1.000 | 3.7 | 2.94 V | -0.007 V |
-| ss_cold | 1.62 V | 1.426 V | 0.881 | 1.356 | xoffan VDS | 1.000 | 5.6 | 2.75 V | -0.007 V |
-| ss_hot | 1.62 V | 1.409 V | 0.870 | 1.351 | xoffan VDS | 1.000 | 5.0 | 2.76 V | -0.006 V |
-| ff_cold | 1.98 V | 1.693 V | 0.855 | 1.143 | xchgp VGS | 1.000 | 3.3 | 3.08 V | -0.008 V |
+| corner | VDD | stress_ratio | device and moment | over_vdd_ns | vgs_min_ratio | stress_5v_ratio | turnoff_lead_ns | in_kick_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 V | 1.0113 | xpassp VGS, GATEP 22 mV below VSS as PH2 rises (22.511 us) | 1.01 | 0.862 | 0.477 (xoffap VDS) | 4.53 | 84.4 |
+| ss_cold | 1.62 V | 1.0155 | xdlynp VDS, PH1DP 25 mV over VDD as PH1B rises (32.507 us) | 1.20 | 0.861 | 0.453 (xoffan VDS) | 6.64 | 55.1 |
+| ss_hot | 1.62 V | 1.0122 | xpassp VGS, GATEP 21 mV below VSS as PH2 rises (22.517 us) | 1.45 | 0.867 | 0.456 (xoffan VDS) | 7.32 | 84.2 |
+| ff_cold | 1.98 V | 1.0108 | xdlynp VDS, PH1DP 21 mV over VDD as PH1B rises (32.503 us) | 0.66 | 0.854 | 0.496 (xoffan VDS) | 2.77 | 80.5 |
 
-VGS holds above 0.85 VDD on the extracted core at every corner, against 0.92 VDD on the
-schematic: the extracted wiring at GATEx (9.4 fF) adds to the fixed part of the gate's load.
-It is a little lower at the top of the range, since that fixed load shares Cb's charge in
-proportion to the input.
+The same commit at the widest peak, `signoff sim signoff/mosh.toml boot --corner ss_cold --at
+vpk=0.88` (0.8 V differential range plus 10 %): stress_ratio 1.0161 at xdlynp VDS, over_vdd_ns
+1.31, vgs_min_ratio 0.857, stress_5v_ratio 0.475 (xoffan VDS, 2.61 V), turnoff_lead_ns 6.61,
+in_kick_mv 70.4. The 5 V devices stand less than half their rating at every corner, and Msw
+is off 2.7 ns or more before S2 closes.
+
+Every row but boot_stress is met. The steady state stays within VDD everywhere
+(stress_quiet_ratio 1.0000 at every corner), so what is left is a set of edges.
 
 ## Voltage across the devices
 
-The row boot_stress is not met. One effect is left, at the end of each track. When PH1 falls,
-the lower NMOS of the off stack pulls OFFMx to VSS while GATEx still stands near INx + 0.9 VDD.
-The upper NMOS (xoffa), whose gate is at VDD, conducts only once its source is below VDD - Vth,
-so it holds GATEx - (VDD - Vth) or more across drain and source until GATEx has fallen below
-2 VDD - Vth. That is the largest figure at three corners, and it lasts about 2 ns at each
-turn-off (over_vdd_ns counts three). At ff_cold the largest is the charger PMOS's
-gate-source voltage at the same edge, as GATEx falls faster than the top plate. The classic arrangement has the same transient. Every
-steady state stays within VDD (stress_quiet_ratio, which leaves out 50 ns after each edge, is
-1.000 at every corner).
+The largest figure is now between 1.1 and 1.6 % over VDD and is made of several small
+excursions of 15 to 25 mV, each a few ns long. On 8caf3e0 they are:
 
-Three attempts were recorded, each on the bench above at ss_cold.
+| pair | ss_cold | cause |
+|---|---|---|
+| xdlyn VDS, xload VGS | 1.645 V (largest at ss_cold and ff_cold) | PH1Dx rises over VDD as PH1B rises at the start of hold. The local inverter's gate-to-drain charge comes in while neither of its devices conducts well, and INx, the bottom plate and the gate rise 55 mV at the same moment (S1's PMOS gates on PH1B kick the input) |
+| xoffb VGS, xdlyn VGS | 1.637 V | PH1B itself, 17 mV over VDD as PH1 rises. The PH1B driver in the clock generator takes its input from PH1, and PH1's fast edge comes through the driver's gate-to-drain capacitance |
+| xbot VGS | 1.637 V | PH2 itself, 17 mV over VDD at the start of its fall, the same effect in the PH2 driver, whose input HLDB switches in about 0.15 ns |
+| xpass VGS, xpg VGD | below 1.637 V (largest at tt and ss_hot, 1.0113 and 1.0122 VDD) | GATEx goes about 21 mV below VSS when PH2 rises. The bottom plate still holds what Cb lost to the gate in track, PH2 takes it to VSS, the top plate dips with it and pulls GATEx through the charger's channel |
 
-| attempt | change | stress_ratio | stress_quiet_ratio | lowest bottom plate |
+The second and third are the kick of an inverter's input edge onto its own output. They are
+in the schematic as well, larger there since the wiring's load is missing (PH2 at 1.680 V,
+PH1B at 1.644 V and PH1 at 1.640 V, `signoff sim signoff/mosh.toml boot --corner ss_cold
+--schematic` on 8caf3e0), so they are not a coupling of the extraction. Every 1.8 V device
+with its gate on a phase and a rail on its other side sees them. The row as written, with no
+margin over VDD, therefore cannot be met while a phase reaches a bootstrap gate straight from
+a CMOS driver. The first and the last can still be made smaller (a larger PH1Dx load, a slower
+discharge of the bottom plate), each at some cost in edge speed or charge injection, but none
+of the changes tried brought the figure below 1.010.
+
+## Attempts at boot_stress with the 5 V devices
+
+Every figure is from `signoff sim signoff/mosh.toml boot` on the extracted sampler at the
+commit named.
+
+| attempt | commit | change | ss_cold | ff_cold |
 |---|---|---|---|---|
-| first circuit | the off stack's middle node floats in track | 1.423 (schematic) | 1.081: xoffa holds INx + Vth all through the track | -0.42 V |
-| 1 | a PMOS from VDD to OFFMx on PH1B holds it at VDD in track | 1.44 (schematic, scratch copy) | 1.000 | -0.42 V |
-| 2 | as 1, with the stack's lower NMOS at W/L = 0.42/1 to slow the turn-off | 1.36 (schematic, scratch copy) | 1.000 | -0.42 V |
-| 3 (built) | as 1, and xink, an NMOS on PH1 from INx to the bottom plate, which keeps the plate from floating below VSS as the boost starts | 1.425 (schematic, xprep at W = 0.42 um), 1.356 (extracted core) | 1.000 | -0.023 V (schematic), -0.007 V (extracted) |
+| 1 | 2c20e0a | 5 V devices at xoffa and xchg, the boost on the local phase PH1Dx | 1.0716, xdlynp VGS: PH1B at 1.736 V | 1.0504, xdlynp VGS |
+| 2 | 10982fb | PH1B's rail and line moved between VDD and VSS | 1.0416, xpassn VDS | 1.0193, xdlynp VDS |
+| 3 | 8caf3e0 | the charger at W = 4.5 um, PH1Dx held at VDD, the bottom-plate discharge at W = 0.5 um | 1.0155, xdlynp VDS | 1.0108, xdlynp VDS |
 
-Attempt 3 removed the steady overstress and the bottom plate's dip below VSS (which
-forward-biased its junctions and put VDD + 0.4 V across the PASSGx pull-up). The turn-off
-transient is a matter of topology, not of sizes: GATEx has to leave its boosted level by
-another path before the stack conducts, for example through the boot capacitor with its bottom
-plate pulled to VSS once the input side is open. That is a change of circuit that was not
-made here, so the row stays on the pending list with its best figure.
+In attempt 1, PH1B's rail ran between PH1's and PH2's, 25.9 fF from PH1 and 24.6 fF from PH2
+in the extraction. PH1B overshot to 1.736 V at 20.014 us, the start of a track, as PH1 rose
+beside it (PH2 had fallen 13 ns before), and it dipped to -0.106 V as PH1 fell at the start of
+hold. Attempt 2 puts PH1B between VDD and VSS, rails and lines alike, and keeps PH1E between
+VSS and PH1, which only falls while PH1E is already low. PH1B then peaks at 1.637 V, its
+driver's own kick. The coupling to PH1 is 1.2 fF.
+
+That uncovered the turn-off of the pass PMOS. When GATEx falls, the top plate can only come
+down as fast as the charger brings it, and the floating bottom plate rides on it, so the pass
+PMOS held VDD plus what was left on the bottom plate across drain and source (1.6874 V at
+ss_cold, at the top of the range). Attempt 3 widens the charger from 3 to 4.5 um (xpass VDS
+1.626 V at ss_cold, 36e4ff9, stress_ratio 1.0251 at xdlynp VGD). It then holds PH1Dx at VDD
+with the local PMOS and the pull-up at W = 3 um and xload under the off stack (c51f779:
+1.0154 at ss_cold, 1.0159 at ff_cold, 1.0188 at ss_hot). Last, it halves the bottom-plate
+discharge (8caf3e0), so the top plate dips less when PH2 rises. That took ss_hot from 1.0188
+to 1.0122 and ff_cold from 1.0159 to 1.0108. Each step cost a little gate drive (vgs_min_ratio
+at ss_cold from 0.872 to 0.861).
+
+Tried on a copy of the extracted netlist and not kept (ss_cold): a charger of 6 um (xpass VDS
+1.6215 V, vgs_min_ratio 0.860), lvt devices in the local inverter (1.651 V), a 3 x 2 um
+PH1Dx load (1.639 V), and the bottom-plate discharge at W/L = 0.42/1 um (1.643 V at xkick VDS: its channel charge
+pulled the bottom plate 23 mV below VSS at the start of track) or 0.42/3 um (1.683 V).

@@ -211,3 +211,66 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
   (`signoff sim` of a copy of the deck at ff_cold), and runs through with any of a 2 ns
   longest step (0.1066 mV), method gear (0.1104 mV) or gmin 1e-11 (0.1127 mV).
 - Fix: the bench's longest time step is 2 ns, the least intrusive of the three.
+
+## The pass PMOS at 1.17 VDD with the boost on PH1
+- Block: mosh_sampler, bootstrap. Seen: boot bench at ss_cold while the 5 V devices went in
+  (commit c2a3c0a), xpassp 1.17 VDD from drain to source.
+- Cause: the boost started on PH1 itself. The bottom plate was lifted while PH1B was still
+  high and the off stack still held GATEx at VSS, so the pass PMOS stood between the rising
+  top plate and a grounded gate.
+- Fix: the boost runs on a local phase PH1Dx, PH1B inverted inside the sampler, so it starts
+  only once PH1B has released the gate.
+
+## nwell.2a with the flip delay beside the bootstrap
+- Block: mosh_sampler layout. Seen: DRC once the two-step S2 and the 5 V bootstrap were drawn
+  together (2c20e0a).
+- Cause: the flip delay's PMOS well (VDD) came 0.9 um from the n-well on BOOTTP that holds the
+  pass PMOS, on the charger's boosted net. Wells on different nets need 1.27 um.
+- Fix: the flip delay's PMOS and its well moved right, the well to x = 84.47 to 91.15.
+
+## PH1B kicked past the supply by its neighbouring rails
+- Block: mosh_sampler layout. Seen: boot bench at ss_cold on the extracted core (2c20e0a),
+  stress_ratio 1.0716 at xdlynp VGS, PH1B at 1.736 V at 20.014 us and -0.106 V at the start
+  of hold.
+- Cause: PH1B's rail and line ran between PH1's (25.9 fF) and PH2's (24.6 fF). PH1 rises at
+  the start of track while PH1B is still high and falls at the start of hold while PH1B is
+  still low, and PH2 rises while PH1B is high. PH1B gates the local inverter and the off
+  stack, whose other side is a rail.
+- Fix: PH1B runs between VDD and VSS (rails VCMI, VDD, PH1B, VSS, PH1E, PH1, OUT, BP, FLIP,
+  FLIPB, PH2B, PH2, the lines in the same order), 10982fb. PH1B then peaks at 1.637 V, its
+  driver's own edge, and stress_ratio read 1.0416 at ss_cold.
+
+## The pass PMOS held VDD plus the bottom plate at turn-off
+- Block: mosh_sampler, bootstrap. Seen: boot bench at ss_cold on 10982fb, xpassn at 1.687 V
+  from drain to source when PH1 falls with the input at the top of the range.
+- Cause: the off stack pulls GATEx down faster than the 3 um charger brings the top plate to
+  VDD, and the bottom plate floats on the top plate through Cb, so the pass PMOS held VDD
+  plus what was left on the bottom plate.
+- Fix: the charger at W = 4.5 um (36e4ff9): 1.626 V at ss_cold, vgs_min_ratio 0.872 to 0.864.
+
+## PH1Dx over VDD at the start of hold
+- Block: mosh_sampler, bootstrap. Seen: boot bench at ss_cold on 36e4ff9, stress_ratio 1.0251
+  at xdlynp VGD, PH1DP at 1.66 V both as the boost starts and as PH1B rises.
+- Cause: PH1Dx is a net of about 15 fF beside the boosted nets. The boost couples into it
+  through xink's channel and the bottom plate's track, and PH1B's rise comes through the
+  local inverter while neither of its devices conducts well.
+- Fix: the local PMOS and the pull-up at W = 3 um and xload, 25 fF of gate under the off stack
+  (c51f779). stress_ratio 1.0154 at ss_cold, PH1DP at 1.645 V. A stronger PMOS alone left it
+  at 1.66 V.
+
+## GATEx pulled below VSS when PH2 rises
+- Block: mosh_sampler, bootstrap. Seen: boot bench on c51f779, stress_ratio 1.0188 at ss_hot
+  and 1.0159 at ff_cold at xpassp VGS, GATEP 28 mV below VSS.
+- Cause: the bottom plate still holds what Cb gave the gate in track. The 1 um discharge on
+  PH2 took it to VSS in about 1 ns, the top plate dipped with it, and the charger's channel
+  pulled GATEx down.
+- Fix: the discharge at W = 0.5 um (8caf3e0): ss_hot 1.0122, ff_cold 1.0108.
+
+## Phase lines past the rails outside the bootstrap
+- Block: mosh_sampler layout, mosh_clkgen. Seen: boot bench at ss_cold on 8caf3e0, phases
+  printed from a copy of the deck: PH1E at 1.772 V as PH1 rises beside it at the start of
+  track, PH2B at 1.821 V and -0.227 V as PH2 moves beside it, FLIPB at -0.178 V. PH1, PH1B and
+  PH2 themselves reach 1.632 to 1.637 V from their drivers' own input edges.
+- Cause: PH1E and PH2B are each kept beside their own phase. S3, S2's weak device and the
+  flip delay, the devices on them, are in no row, so nothing judges them.
+- Fix: none yet. The bootstrap's row now reads the drivers' edges (doc/boot.md).

@@ -57,10 +57,12 @@ plates, the output lines), the N half takes its own x.
   joins its NMOS and the precharge PMOS on a short met1 bus above the row, beside the input bus. Cb (14 x 14 um) stands in the column right of the array (x = 85.28 to 99.28,
   y = 30.12 to 44.12 for P) with met4 only as the via3 strap along its upper edge; its bottom
   plate rises to the BOOTBx track on met3 and its top plate to the BOOTTx track on met4.
-- Rails: met3, 0.6 um wide at a 1.1 um pitch above the P row (y = 51.82 to 61.22) and below
-  the N row, from the left edge to the right edge. From the row outward: VDD, VCMI, VSS,
-  PH1E, PH1, PH1B, PH2, PH2B, OUTx. VCMI lies between VDD and VSS and a VSS rail separates it
-  from PH1E; the output rail is the farthest from the summing node.
+- Rails: met3, 0.6 um wide at a 1.1 um pitch above the P row (y = 51.82 to 64.52) and below
+  the N row, from the left edge to the right edge. From the row outward: VCMI, VDD, PH1B,
+  VSS, PH1E, PH1, OUTx, BPx, FLIP, FLIPB, PH2B, PH2. PH1B lies between VDD and VSS, since its
+  gates in the bootstrap have a rail on their other side; beside PH1 or PH2 it was kicked
+  past the supply at their edges. VCMI lies at the inner edge beside VDD, away from PH1E, and
+  PH1E lies between VSS and PH1, which falls only while PH1E is already low.
 - Lines: met2 lines down the right edge (x = 100.30 to 108.40, the same order) join the two
   halves' rails; the last two carry each S4's far terminal to the other half's output rail.
   The ring of rails is open on the left.
@@ -78,24 +80,24 @@ whole net at met2.
 Every port is labelled on metal in the top cell, at the cell's boundary. The outputs, the
 summing nodes, VCMI, the clocks and the supplies leave on the left edge, the side that faces
 the OTA. The rails also reach the right edge, and the N half's rails repeat the P half's at
-mirrored heights (from VDD at y = -12.20 down to PH2B at -19.90).
+mirrored heights (from VCMI at y = -12.20 down to PH2 at -24.30).
 
 | Port | Layer | Edge | Position (x, y) |
 |---|---|---|---|
 | SUMP | met1, 0.4 um | left | (-4.00, 44.92) |
 | SUMN | met1, 0.4 um | left | (-4.00, -5.00) |
-| OUTP | met3, 0.6 um | left | (-4.00, 60.92) |
-| OUTN | met3, 0.6 um | left | (-4.00, -21.00) |
-| VDD | met3, 0.6 um | left | (-4.00, 52.12) |
-| VCMI | met3, 0.6 um | left | (-4.00, 53.22) |
-| VSS | met3, 0.6 um | left | (-4.00, 54.32) |
-| PH1E | met3, 0.6 um | left | (-4.00, 55.42) |
-| PH1 | met3, 0.6 um | left | (-4.00, 56.52) |
-| PH1B | met3, 0.6 um | left | (-4.00, 57.62) |
-| PH2 | met3, 0.6 um | left | (-4.00, 58.72) |
-| PH2B | met3, 0.6 um | left | (-4.00, 59.82) |
-| INP | met2, 0.4 um | top | (22.00, 61.22) |
-| INN | met2, 0.4 um | bottom | (22.00, -21.30) |
+| OUTP | met3, 0.6 um | left | (-4.00, 58.72) |
+| OUTN | met3, 0.6 um | left | (-4.00, -18.80) |
+| VCMI | met3, 0.6 um | left | (-4.00, 52.12) |
+| VDD | met3, 0.6 um | left | (-4.00, 53.22) |
+| PH1B | met3, 0.6 um | left | (-4.00, 54.32) |
+| VSS | met3, 0.6 um | left | (-4.00, 55.42) |
+| PH1E | met3, 0.6 um | left | (-4.00, 56.52) |
+| PH1 | met3, 0.6 um | left | (-4.00, 57.62) |
+| PH2B | met3, 0.6 um | left | (-4.00, 63.12) |
+| PH2 | met3, 0.6 um | left | (-4.00, 64.22) |
+| INP | met2, 0.4 um | top | (22.00, 64.52) |
+| INN | met2, 0.4 um | bottom | (22.00, -24.60) |
 
 The internal nets BPP, BPN (met1), GATEP, GATEN, BOOTTP, BOOTTN, BOOTBP, BOOTBN, PASSGP and
 PASSGN (met2) are labelled too, so benches can probe them in the extraction, where Magic
@@ -162,9 +164,9 @@ SUMP and SUMN now couple by 1.5 fF, against 40.0 fF when each side's met5 strap 
 other side's plates. Each SUMx sees 0.013 fF of its own output, which is -0.0004 % of gain,
 and none of the other output. The 2.6 fF to the other side's bottom plate
 is no gain term: that plate is on the other input in track and on the other output in hold,
-so the charge it holds cancels in the held output and only lowers beta. The VSS rail between
-VCMI and PH1E takes their coupling from 28.4 fF to 0.61 fF, so the sampling edge puts about
-1 fC instead of 51 fC into VCMI.
+so the charge it holds cancels in the held output and only lowers beta. Three rails lie
+between VCMI and PH1E, and their coupling reads 0.86 fF (extraction of 8caf3e0) against 28.4 fF when
+they were neighbours, so the sampling edge puts about 1.4 fC instead of 51 fC into VCMI.
 
 The 9.4 fF of wiring at GATEx adds to the gate load that sets Cb. The schematic's sizing of
 Cb assumes about 8 fF of fixed load C_par, devices included, so the bootstrap's margin is to

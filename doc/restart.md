@@ -107,6 +107,15 @@ Msw is nearly off by the end of the stop, and the transmission gate S1 carries t
 so the first sample is as good as any. The other stops of the table above were not run again
 with the switch.
 
+After the bootstrap's 5 V devices, the new rail order and the resized charger, PH1Dx and
+bottom-plate discharge, the stop was run again at ss_hot:
+`signoff sim long/long.toml restart --corner ss_hot --at tstop=1m --at clk_idle_high=1` on
+commit 8caf3e0, 2026-12-25, the sampler extracted.
+
+| corner | stop | VGS at the start / end of the stop | first hold's error | steady error | from steady | samples to discard |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 1 ms, CLK high | 1.404 / 1.285 V | -0.130 mV | -0.134 mV | 0.004 mV | 0 |
+
 ## Held error of the first holds
 
 Held error of holds 1 to 6 after the restart, minus the steady error, in mV:
