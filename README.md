@@ -232,12 +232,14 @@ circuit on transistors (`make sine`, doc/sine.md) gives 103.98 dB without noise 
 3.4 dB higher, and the gap at ss_cold, outside the 2 dB the two are held to, is on the
 pending list.
 
-The voltage across the bootstrap's devices is judged by the row boot_stress, which is not
-met: when PH1 falls, the off stack's upper NMOS stands across up to 1.36 VDD (ss_cold) for
-about 2 ns while the boosted gate comes down. Every steady state stays within VDD. Three
-recorded attempts removed the steady overstress and a dip of the boot capacitor's bottom
-plate below VSS but not this edge, which belongs to the topology (doc/boot.md); the row is on
-the pending list with that figure.
+The voltage across the bootstrap's devices is judged by the rows boot_stress (1.8 V devices
+against VDD) and boot_stress_5v (the two 5 V devices a side against their rating). The 5 V
+devices stand at most 0.50 of their rating. boot_stress is not met: on the extracted core at
+8caf3e0 it reads 1.0113 to 1.0155 VDD over the four corners, from edges of 15 to 25 mV past
+the rails lasting a few ns (the local boost phase as PH1B rises, the gate pulled below VSS
+when PH2 rises, and each phase driver's own input edge). Every steady state stays within VDD.
+The three attempts at the 5 V topology and what remains are in doc/boot.md; the row is on
+the pending list.
 
 The range at 1.62 V (doc/range.md) is the widest differential peak at which the model's SNDR
 stays at 60 dB or more, the summing node stays 150 mV above VSS at 10 % over it, and every
