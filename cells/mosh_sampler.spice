@@ -39,9 +39,9 @@ xmswp INP GATEP BPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 xcbp BOOTTP BOOTBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * charger: PMOS, gate on GATEP, well on the boosted plate; an NMOS would reach only 0.95 V at ss_cold.
 * A 5 V device, since its VSG passes VDD while the gate falls under a still boosted plate.
-* W = 4.5 um: at turn-off the plate must follow the gate down, or xpassp stands VDD plus the
+* W = 6 um: at turn-off the plate must follow the gate down, or xpassp stands VDD plus the
 * floating bottom plate across drain and source (1.28 VDD at W = 1 um, 1.04 at 3 um, ss_cold)
-xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xchgp VDD GATEP BOOTTP BOOTTP sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bottom plate to VSS on PH2, after the gate is off, so the input is never pulled down through Mx.
 * W = 0.5 um: the plate steps down from what Cb lost to the gate in track, and the top plate
 * follows until the charger catches it; at W = 1 um that dip pulled GATEP 28 mV below VSS
@@ -64,22 +64,23 @@ xpgp PASSGP GATEP BOOTBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xdlynp PH1DP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PH1DP is a small net beside the boosted ones: the rising plate and gate in track, and PH1B's
 * edge through this inverter at turn-off, lifted it 40 mV over VDD. W = 3 um holds it at VDD,
-* and xloadp, about 25 fF of gate, takes the rest of the kick
+* and xloadp, about 50 fF of gate, takes the rest of the kick
 xdlypp PH1DP PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadp VSS PH1DP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
+xloadp VSS PH1DP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=1.8 as=1.8 pd=7.2 ps=7.2
 
 * gate to VSS in hold through two NMOS. The upper one is a 5 V device: when PH1B rises it
-* holds the boosted gate less VSS, up to 2.9 V, for a few ns. W/L = 1/0.5: the gate falls below
-* Msw's threshold 2.7 ns before PH2 rises at ff_cold. xprep, an NMOS on PH1, holds the middle
+* holds the boosted gate less VSS, up to 2.9 V, for a few ns. W/L = 2/0.5: the gate falls below
+* Msw's threshold 2.9 ns before PH2 rises at ff_cold, and holds it at VSS while PH2 empties the
+* bottom plate (at 1 um it went 21 mV below, ss_hot). xprep, an NMOS on PH1, holds the middle
 * near VDD - Vth in track, so the lower one never sits at VDD when PH1B's edge kicks it.
-xoffap GATEP VDD OFFMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffap GATEP VDD OFFMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoffbp OFFMP PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprepp VDD PH1 OFFMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Msw N and its bootstrap
 xmswn INN GATEN BPN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbn BOOTTN BOOTBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xchgn VDD GATEN BOOTTN BOOTTN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbotn BOOTBN PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinn BOOTBN GATEN INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinkn BOOTBN PH1DN INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,8 +90,8 @@ xkickn PASSGN PH1DN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xpgn PASSGN GATEN BOOTBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdlynn PH1DN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlypn PH1DN PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadn VSS PH1DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
-xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadn VSS PH1DN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=1.8 as=1.8 pd=7.2 ps=7.2
+xoffan GATEN VDD OFFMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoffbn OFFMN PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprepn VDD PH1 OFFMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
