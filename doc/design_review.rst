@@ -314,8 +314,8 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        device.
      - ``benches/boot.sp``; rows ``boot_vgs``, ``boot_stress``
      - ``boot_vgs`` covered (0.85 VDD or more, extracted core); ``boot_stress`` unmet after
-       three recorded attempts with the 5 V devices (``doc/boot.md``): 1.0155 VDD at worst
-       (ss_cold, 8caf3e0), edges of 15 to 25 mV past the rails, on the pending list
+       three recorded attempts with the 5 V devices (``doc/boot.md``): 1.0118 VDD at worst
+       (ss_cold, 6a77108), edges of 10 to 20 mV past the rails, on the pending list
    * - PM-1
      - Judging both power modes as first planned adds about 26 minutes of CI on 8 cores (35 in
        all), the low rate's 30 offset samples alone 4,500 job-seconds.

@@ -234,10 +234,10 @@ pending list.
 
 The voltage across the bootstrap's devices is judged by the rows boot_stress (1.8 V devices
 against VDD) and boot_stress_5v (the two 5 V devices a side against their rating). The 5 V
-devices stand at most 0.50 of their rating. boot_stress is not met: on the extracted core at
-8caf3e0 it reads 1.0113 to 1.0155 VDD over the four corners, from edges of 15 to 25 mV past
-the rails lasting a few ns (the local boost phase as PH1B rises, the gate pulled below VSS
-when PH2 rises, and each phase driver's own input edge). Every steady state stays within VDD.
+devices stand at most 0.46 of their rating. boot_stress is not met: on the extracted core at
+6a77108 it reads 1.0090 to 1.0118 VDD over the four corners, from edges of 10 to 20 mV past
+the rails lasting a few ns (the local boost phase as PH1B rises, and each phase driver's own
+input edge, which no bootstrap gate on a phase can avoid). Every steady state stays within VDD.
 The three attempts at the 5 V topology and what remains are in doc/boot.md; the row is on
 the pending list.
 

@@ -46,7 +46,7 @@ schematic and in the extraction alike.
 |---|---|---|---|---|---|
 | xmsw | nfet_01v8_lvt | 10/0.15 | INx, BPx | GATEx | the switch |
 | xcb | cap_mim_m3_1 | 14 x 14 | BOOTTx, BOOTBx | | boot capacitor |
-| xchg | pfet_g5v0d10v5 | 4.5/0.5 | VDD, BOOTTx | GATEx | charger, well on BOOTTx |
+| xchg | pfet_g5v0d10v5 | 6/0.5 | VDD, BOOTTx | GATEx | charger, well on BOOTTx |
 | xbot | nfet_01v8 | 0.5/0.15 | BOOTBx, VSS | PH2 | bottom plate to VSS in hold |
 | xin | nfet_01v8 | 2/0.15 | BOOTBx, INx | GATEx | bottom plate on the input in track |
 | xink | nfet_01v8 | 1/0.15 | BOOTBx, INx | PH1Dx | the same as the boost starts |
@@ -55,8 +55,8 @@ schematic and in the extraction alike.
 | xkick | nfet_01v8 | 0.5/0.15 | PASSGx, BOOTBx | PH1Dx | starts the boost |
 | xpg | nfet_01v8 | 0.5/0.15 | PASSGx, BOOTBx | GATEx | keeps the pass PMOS on |
 | xdlyn, xdlyp | nfet_01v8, pfet_01v8 | 1/0.15, 3/0.15 | PH1Dx | PH1B | local boost phase |
-| xload | nfet_01v8 | 1.5/2 | VSS | PH1Dx | about 25 fF of gate on PH1Dx |
-| xoffa | nfet_g5v0d10v5 | 1/0.5 | GATEx, OFFMx | VDD | off stack, upper |
+| xload | nfet_01v8 | 3/2 | VSS | PH1Dx | about 50 fF of gate on PH1Dx |
+| xoffa | nfet_g5v0d10v5 | 2/0.5 | GATEx, OFFMx | VDD | off stack, upper |
 | xoffb | nfet_01v8 | 1/0.15 | OFFMx, VSS | PH1B | off stack, lower |
 | xprep | nfet_01v8 | 1/0.15 | VDD, OFFMx | PH1 | stack's middle node in track |
 
@@ -89,47 +89,48 @@ to the bootstrap must be added to that list too.
 
 ## Results
 
-`signoff sim signoff/mosh.toml boot --corner CORNER` on commit 8caf3e0, 2026-12-25: the sampler
+`signoff sim signoff/mosh.toml boot --corner CORNER` on commit 6a77108, 2026-12-25: the sampler
 extracted from its drawn layout (capacitance only), the clock generator and the kit inverter
 schematic, reltol 1e-5, nominal devices.
 
 | corner | VDD | stress_ratio | device and moment | over_vdd_ns | vgs_min_ratio | stress_5v_ratio | turnoff_lead_ns | in_kick_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V | 1.0113 | xpassp VGS, GATEP 22 mV below VSS as PH2 rises (22.511 us) | 1.01 | 0.862 | 0.477 (xoffap VDS) | 4.53 | 84.4 |
-| ss_cold | 1.62 V | 1.0155 | xdlynp VDS, PH1DP 25 mV over VDD as PH1B rises (32.507 us) | 1.20 | 0.861 | 0.453 (xoffan VDS) | 6.64 | 55.1 |
-| ss_hot | 1.62 V | 1.0122 | xpassp VGS, GATEP 21 mV below VSS as PH2 rises (22.517 us) | 1.45 | 0.867 | 0.456 (xoffan VDS) | 7.32 | 84.2 |
-| ff_cold | 1.98 V | 1.0108 | xdlynp VDS, PH1DP 21 mV over VDD as PH1B rises (32.503 us) | 0.66 | 0.854 | 0.496 (xoffan VDS) | 2.77 | 80.5 |
+| tt | 1.80 V | 1.0099 | xbotp VGS, PH2 18 mV over VDD as it starts to fall (25.000 us) | 0.57 | 0.858 | 0.449 (xoffan VDS) | 4.69 | 83.9 |
+| ss_cold | 1.62 V | 1.0118 | xdlynp VDS, PH1DP 19 mV over VDD as PH1B rises (22.507 us) | 1.13 | 0.857 | 0.433 (xoffan VDS) | 6.79 | 54.7 |
+| ss_hot | 1.62 V | 1.0103 | xbotp VGS, PH2 17 mV over VDD as it starts to fall (25.000 us) | 0.76 | 0.861 | 0.434 (xoffan VDS) | 7.94 | 84.1 |
+| ff_cold | 1.98 V | 1.0090 | xdlynp VDS, PH1DP 18 mV over VDD as PH1B rises (32.503 us) | 0.33 | 0.851 | 0.459 (xoffan VDS) | 2.86 | 102.1 |
 
 The same commit at the widest peak, `signoff sim signoff/mosh.toml boot --corner ss_cold --at
-vpk=0.88` (0.8 V differential range plus 10 %): stress_ratio 1.0161 at xdlynp VDS, over_vdd_ns
-1.31, vgs_min_ratio 0.857, stress_5v_ratio 0.475 (xoffan VDS, 2.61 V), turnoff_lead_ns 6.61,
-in_kick_mv 70.4. The 5 V devices stand less than half their rating at every corner, and Msw
-is off 2.7 ns or more before S2 closes.
+vpk=0.88` (0.8 V differential range plus 10 %): stress_ratio 1.0141 at xpassn VDS,
+over_vdd_ns 1.28, vgs_min_ratio 0.853, stress_5v_ratio 0.454 (xoffap VDS, 2.50 V),
+turnoff_lead_ns 6.78, in_kick_mv 70.0. At this peak the top of the range is 1.34 V, so more
+is left on the bottom plate at turn-off and the pass PMOS leads again (see below). The 5 V
+devices stand less than half their rating at every corner, and Msw is off 2.8 ns or more
+before S2 closes.
 
 Every row but boot_stress is met. The steady state stays within VDD everywhere
 (stress_quiet_ratio 1.0000 at every corner), so what is left is a set of edges.
 
 ## Voltage across the devices
 
-The largest figure is now between 1.1 and 1.6 % over VDD and is made of several small
-excursions of 15 to 25 mV, each a few ns long. On 8caf3e0 they are:
+The largest figure is now between 0.9 and 1.2 % over VDD. It is made of several small
+excursions of 10 to 20 mV, each a few ns long, and they now lie within 6 mV of each other.
+At ss_cold on 6a77108:
 
 | pair | ss_cold | cause |
 |---|---|---|
-| xdlyn VDS, xload VGS | 1.645 V (largest at ss_cold and ff_cold) | PH1Dx rises over VDD as PH1B rises at the start of hold. The local inverter's gate-to-drain charge comes in while neither of its devices conducts well, and INx, the bottom plate and the gate rise 55 mV at the same moment (S1's PMOS gates on PH1B kick the input) |
+| xdlyn VDS, xload VGS | 1.639 V | PH1Dx rises over VDD as PH1B rises at the start of hold. The local inverter's gate-to-drain charge comes in while neither of its devices conducts well, and INx, the bottom plate and the gate rise 55 mV at the same moment (S1's PMOS gates on PH1B kick the input) |
 | xoffb VGS, xdlyn VGS | 1.637 V | PH1B itself, 17 mV over VDD as PH1 rises. The PH1B driver in the clock generator takes its input from PH1, and PH1's fast edge comes through the driver's gate-to-drain capacitance |
-| xbot VGS | 1.637 V | PH2 itself, 17 mV over VDD at the start of its fall, the same effect in the PH2 driver, whose input HLDB switches in about 0.15 ns |
-| xpass VGS, xpg VGD | below 1.637 V (largest at tt and ss_hot, 1.0113 and 1.0122 VDD) | GATEx goes about 21 mV below VSS when PH2 rises. The bottom plate still holds what Cb lost to the gate in track, PH2 takes it to VSS, the top plate dips with it and pulls GATEx through the charger's channel |
+| xbot VGS | 1.637 V | PH2 itself, 17 mV over VDD at the start of its fall, the same effect in the PH2 driver, whose input HLDB switches in about 0.15 ns (largest at tt and ss_hot) |
+| xpass VDS | 1.633 V | at turn-off the top plate comes down behind the gate, and the bottom plate rides on it (largest at 0.88 V peak) |
 
 The second and third are the kick of an inverter's input edge onto its own output. They are
 in the schematic as well, larger there since the wiring's load is missing (PH2 at 1.680 V,
 PH1B at 1.644 V and PH1 at 1.640 V, `signoff sim signoff/mosh.toml boot --corner ss_cold
---schematic` on 8caf3e0), so they are not a coupling of the extraction. Every 1.8 V device
+--schematic` on 6a77108), so they are not a coupling of the extraction. Every 1.8 V device
 with its gate on a phase and a rail on its other side sees them. The row as written, with no
 margin over VDD, therefore cannot be met while a phase reaches a bootstrap gate straight from
-a CMOS driver. The first and the last can still be made smaller (a larger PH1Dx load, a slower
-discharge of the bottom plate), each at some cost in edge speed or charge injection, but none
-of the changes tried brought the figure below 1.010.
+a CMOS driver, and the figure now stands about 2 mV over that floor at ss_cold.
 
 ## Attempts at boot_stress with the 5 V devices
 
@@ -140,7 +141,7 @@ commit named.
 |---|---|---|---|---|
 | 1 | 2c20e0a | 5 V devices at xoffa and xchg, the boost on the local phase PH1Dx | 1.0716, xdlynp VGS: PH1B at 1.736 V | 1.0504, xdlynp VGS |
 | 2 | 10982fb | PH1B's rail and line moved between VDD and VSS | 1.0416, xpassn VDS | 1.0193, xdlynp VDS |
-| 3 | 8caf3e0 | the charger at W = 4.5 um, PH1Dx held at VDD, the bottom-plate discharge at W = 0.5 um | 1.0155, xdlynp VDS | 1.0108, xdlynp VDS |
+| 3 | 6a77108 | the charger wider, PH1Dx held at VDD, the bottom-plate discharge halved, the off stack's 5 V NMOS doubled | 1.0118, xdlynp VDS | 1.0090, xdlynp VDS |
 
 In attempt 1, PH1B's rail ran between PH1's and PH2's, 25.9 fF from PH1 and 24.6 fF from PH2
 in the extraction. PH1B overshot to 1.736 V at 20.014 us, the start of a track, as PH1 rose
@@ -152,15 +153,25 @@ driver's own kick. The coupling to PH1 is 1.2 fF.
 That uncovered the turn-off of the pass PMOS. When GATEx falls, the top plate can only come
 down as fast as the charger brings it, and the floating bottom plate rides on it, so the pass
 PMOS held VDD plus what was left on the bottom plate across drain and source (1.6874 V at
-ss_cold, at the top of the range). Attempt 3 widens the charger from 3 to 4.5 um (xpass VDS
-1.626 V at ss_cold, 36e4ff9, stress_ratio 1.0251 at xdlynp VGD). It then holds PH1Dx at VDD
-with the local PMOS and the pull-up at W = 3 um and xload under the off stack (c51f779:
-1.0154 at ss_cold, 1.0159 at ff_cold, 1.0188 at ss_hot). Last, it halves the bottom-plate
-discharge (8caf3e0), so the top plate dips less when PH2 rises. That took ss_hot from 1.0188
-to 1.0122 and ff_cold from 1.0159 to 1.0108. Each step cost a little gate drive (vgs_min_ratio
-at ss_cold from 0.872 to 0.861).
+ss_cold, at the top of the range). Attempt 3 went in four steps, each run at ss_cold:
 
-Tried on a copy of the extracted netlist and not kept (ss_cold): a charger of 6 um (xpass VDS
-1.6215 V, vgs_min_ratio 0.860), lvt devices in the local inverter (1.651 V), a 3 x 2 um
-PH1Dx load (1.639 V), and the bottom-plate discharge at W/L = 0.42/1 um (1.643 V at xkick VDS: its channel charge
-pulled the bottom plate 23 mV below VSS at the start of track) or 0.42/3 um (1.683 V).
+| commit | change | stress_ratio | at |
+|---|---|---|---|
+| 36e4ff9 | charger from 3 to 4.5 um (xpass VDS 1.626 V) | 1.0251 | xdlynp VGD |
+| c51f779 | PH1Dx held at VDD: the local PMOS and the pull-up at 3 um, xload 1.5 x 2 um | 1.0154 | xdlynp VDS |
+| 8caf3e0 | bottom-plate discharge from 1 to 0.5 um | 1.0155 | xdlynp VDS |
+| 6a77108 | off stack's 5 V NMOS from 1 to 2 um, charger 6 um, xload 3 x 2 um | 1.0118 | xdlynp VDS |
+
+The third step is for the other corners. When PH2 rises, the bottom plate still holds what Cb
+gave the gate in track; PH2 takes it to VSS, the top plate dips with it and pulls GATEx below
+VSS through the charger's channel (GATEP 28 mV below VSS on c51f779, xpassp VGS 1.0188 at
+ss_hot and 1.0159 at ff_cold). The smaller discharge took those to 1.0122 and 1.0108, and the
+wider off stack, which holds GATEx harder, to 1.0103 and 1.0090. The wider stack also pulls
+the gate down faster at turn-off, which alone put xpass VDS back to 1.046 VDD at ss_cold, so
+the charger grew with it. Together the steps cost some gate drive (vgs_min_ratio at ss_cold
+from 0.872 to 0.857) and raised the input kick at ff_cold from 85 to 102 mV.
+
+Tried on a copy of the extracted netlist and not kept (ss_cold): a charger of 7 um (no better
+than 6), lvt devices in the local inverter (PH1Dx 1.651 V), and the bottom-plate discharge at
+W/L = 0.42/1 um (1.643 V at xkick VDS: its channel charge pulled the bottom plate 23 mV below
+VSS at the start of track) or 0.42/3 um (1.683 V).

@@ -255,8 +255,8 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
   through xink's channel and the bottom plate's track, and PH1B's rise comes through the
   local inverter while neither of its devices conducts well.
 - Fix: the local PMOS and the pull-up at W = 3 um and xload, 25 fF of gate under the off stack
-  (c51f779). stress_ratio 1.0154 at ss_cold, PH1DP at 1.645 V. A stronger PMOS alone left it
-  at 1.66 V.
+  (c51f779), then 50 fF (6a77108). stress_ratio 1.0154 and 1.0118 at ss_cold, PH1DP at 1.645
+  and 1.639 V. A stronger PMOS alone left it at 1.66 V.
 
 ## GATEx pulled below VSS when PH2 rises
 - Block: mosh_sampler, bootstrap. Seen: boot bench on c51f779, stress_ratio 1.0188 at ss_hot
@@ -264,10 +264,12 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
 - Cause: the bottom plate still holds what Cb gave the gate in track. The 1 um discharge on
   PH2 took it to VSS in about 1 ns, the top plate dipped with it, and the charger's channel
   pulled GATEx down.
-- Fix: the discharge at W = 0.5 um (8caf3e0): ss_hot 1.0122, ff_cold 1.0108.
+- Fix: the discharge at W = 0.5 um (8caf3e0): ss_hot 1.0122, ff_cold 1.0108. Then the off
+  stack's 5 V NMOS at W = 2 um, which holds GATEx harder, with the charger at 6 um to keep up
+  with the faster turn-off (6a77108): ss_hot 1.0103, ff_cold 1.0090, PH2's own edge largest.
 
 ## Phase lines past the rails outside the bootstrap
-- Block: mosh_sampler layout, mosh_clkgen. Seen: boot bench at ss_cold on 8caf3e0, phases
+- Block: mosh_sampler layout, mosh_clkgen. Seen: boot bench at ss_cold on c51f779, phases
   printed from a copy of the deck: PH1E at 1.772 V as PH1 rises beside it at the start of
   track, PH2B at 1.821 V and -0.227 V as PH2 moves beside it, FLIPB at -0.178 V. PH1, PH1B and
   PH2 themselves reach 1.632 to 1.637 V from their drivers' own input edges.

@@ -107,14 +107,17 @@ Msw is nearly off by the end of the stop, and the transmission gate S1 carries t
 so the first sample is as good as any. The other stops of the table above were not run again
 with the switch.
 
-After the bootstrap's 5 V devices, the new rail order and the resized charger, PH1Dx and
-bottom-plate discharge, the stop was run again at ss_hot:
+After the bootstrap's 5 V devices, the new rail order and the resized charger, off stack,
+PH1Dx and bottom-plate discharge, the stop was run again at ss_hot:
 `signoff sim long/long.toml restart --corner ss_hot --at tstop=1m --at clk_idle_high=1` on
-commit 8caf3e0, 2026-12-25, the sampler extracted.
+commit 6a77108, 2026-12-25, the sampler extracted.
 
 | corner | stop | VGS at the start / end of the stop | first hold's error | steady error | from steady | samples to discard |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, 125 C | 1 ms, CLK high | 1.404 / 1.285 V | -0.130 mV | -0.134 mV | 0.004 mV | 0 |
+| ss, 1.62 V, 125 C | 1 ms, CLK high | 1.395 / 1.220 V | -0.130 mV | -0.134 mV | 0.004 mV | 0 |
+
+The gate leaks a little faster than before the wider 5 V devices (1.285 V at the end of the
+same stop on 8caf3e0), and the first hold is as good as the steady ones.
 
 ## Held error of the first holds
 
