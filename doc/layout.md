@@ -44,17 +44,20 @@ plates, the output lines), the N half takes its own x.
   met3.
 - Switch row (P half: diffusion tops at y = 48.62, lower met1 bus at y = 44.72 to 45.12), left
   to right: S3 at x = 0, S2 (nfet at 5.5, pfet at 11.0), S1 (pfet 16.0 to 28.0, nfet 31.5 to
-  36.5), Msw (39.5 to 43.1), the bootstrap devices (45.7 to 73.65) and S4 (92.0; the nfet in
+  36.5), Msw (39.5 to 43.1), the bootstrap devices (45.7 to 82.2) and S4 (92.0; the nfet in
   the P half, the pfet in the N half). The upper met1 bus carries VCMI over S3, OUTx over S2
   and S4 and INx over S1, Msw and the bootstrap; the lower one carries SUMx from S3 to the
   left edge, BPx under S2, S1 and Msw, and the other output from S4 to its line.
-- Bootstrap: the eleven small devices of a side sit on five diffusions (minimum length,
-  0.9 um source and drain regions). Their internal nets GATEx, PASSGx, BOOTTx and BOOTBx run
-  on four met2 tracks below the row (y = 44.97 to 46.62 for P), each terminal falling to its
-  track on met1; supply and clock terminals rise to their rails on met2. The charger and the
-  pass PMOS share one n-well on BOOTTx with its own n tap; the pull-up PMOS and the off
-  stack's precharge PMOS share a diffusion and a well on VDD. The off stack's middle node OFFMx
-  joins its NMOS and the precharge PMOS on a short met1 bus above the row, beside the input bus. Cb (14 x 14 um) stands in the column right of the array (x = 85.28 to 99.28,
+- Bootstrap: the fourteen small devices of a side sit on eight diffusions (0.9 um source and
+  drain regions), left to right: xin and xink; xbot, xkick and xpg; xprep, xoffb and xdlyn;
+  the 5 V xoffa and xchg under one HVI; xpup and xdlyp; xpass. Their internal nets GATEx,
+  PASSGx, BOOTTx, BOOTBx and PH1Dx run on five met2 tracks below the row (y = 44.42 to 46.62
+  for P), each terminal falling to its track on met1; supply and clock terminals rise to their
+  rails on met2. xload, the gate load on PH1Dx, lies under the tracks below xprep, xoffb and
+  xdlyn, its source and drain joined on li and taken up to their VSS region. The charger and
+  the pass PMOS each have an n-well on BOOTTx with its own n tap, the charger's 2 um from the
+  1.8 V wells. The off stack's middle node OFFMx joins its devices on a short met1 bus above
+  the row, beside the input bus. Cb (14 x 14 um) stands in the column right of the array (x = 85.28 to 99.28,
   y = 30.12 to 44.12 for P) with met4 only as the via3 strap along its upper edge; its bottom
   plate rises to the BOOTBx track on met3 and its top plate to the BOOTTx track on met4.
 - Rails: met3, 0.6 um wide at a 1.1 um pitch above the P row (y = 51.82 to 64.52) and below
