@@ -41,7 +41,10 @@ YB = H + 4.8            # lower met1 bus
 YT = YB + 3.9           # top edge of every diffusion
 SD = 0.6
 X3 = 0.0                # S3, over the summing-node exit
-RAILS = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUT", "BP", "FLIP", "FLIPB"]
+# PH1B runs between VDD and VSS: beside PH1 or PH2 it was kicked past the supply at their
+# edges, and its gates in the bootstrap have a rail on their other side. PH1E keeps VSS and
+# PH1, which falls only while PH1E is already low.
+RAILS = ["VCMI", "VDD", "PH1B", "VSS", "PH1E", "PH1", "OUT", "BP", "FLIP", "FLIPB", "PH2B", "PH2"]
 RAIL_Y0, RAIL_W, RAIL_P = YT + 3.2, 0.6, 1.1
 TOP = RAIL_Y0 + (len(RAILS) - 1) * RAIL_P + RAIL_W
 
@@ -54,7 +57,7 @@ XC = W + GAP + WD + 1.48          # Cb's capm, its met3 1.2 um from the right du
 YC = YB - 0.6 - CB
 
 # ---------------------------------------------------------------- lines down the right side
-LINES = ["VDD", "VCMI", "VSS", "PH1E", "PH1", "PH1B", "PH2", "PH2B", "OUTA", "OUTB", "FLIP", "FLIPB"]
+LINES = ["VCMI", "VDD", "PH1B", "VSS", "PH1E", "PH1", "OUTA", "OUTB", "FLIP", "FLIPB", "PH2B", "PH2"]
 LINE_X0, LINE_W, LINE_P = XC + CB + 1.02, 0.5, 0.9
 XL = -4.0
 XR = LINE_X0 + (len(LINES) - 1) * LINE_P + LINE_W / 2 + 0.2
@@ -282,6 +285,29 @@ def strip(x0, wf, kind, regions, gates, tap, l=0.15):
     return xe
 
 
+def load(x0, y0, wf, l, net, vss_x):
+    """NMOS gate capacitance on a track net, under the strip above it: both ends joined by
+    li over the gate and taken up on met1 to the VSS region of that strip at vss_x."""
+    xe = x0 + 2 * SD + l
+    box("diff", x0, y0, xe, y0 + wf)
+    box("nsdm", x0 - 0.125, y0 - 0.125, xe + 0.125, y0 + wf + 0.125)
+    for cx in (x0 + SD / 2, xe - SD / 2):
+        n = int((wf - 0.26 - 0.17) / 0.36 + 1e-6) + 1
+        ys = y0 + (wf - (n - 1) * 0.36 - 0.17) / 2
+        for k in range(n):
+            box("licon", cx - 0.085, ys + k * 0.36, cx + 0.085, ys + k * 0.36 + 0.17)
+        box("li", cx - 0.165, ys - 0.08, cx + 0.165, y0 + wf + 0.6)
+    box("li", x0 + SD / 2 - 0.165, y0 + wf + 0.3, max(xe - SD / 2, vss_x) + 0.165, y0 + wf + 0.6)
+    sq("mcon", vss_x, y0 + wf + 0.45, 0.17)
+    box("m1", vss_x - 0.145, y0 + wf + 0.28, vss_x + 0.145, YT - 0.6)
+    xg = x0 + SD
+    gx = xg + l / 2
+    box("poly", xg, y0 - 0.4, xg + l, y0 + wf + 0.13)
+    poly_pad(gx, y0 - 0.4)
+    stack(gx, y0 - 0.4, "li", "m1")
+    to_track(gx, y0 - 0.4, net)
+
+
 # ---------------------------------------------------------------- flip stage devices
 def fet(x0, wf, l, kind, vt, nets, sd=0.6):
     """One transistor, source, gate and drain each up on met2 to its rail (nets in that order).
@@ -464,13 +490,14 @@ def half(side):
     # The 5 V devices (xoffa, xchg) sit together under one HVI, xoffa beside the 1.8 V
     # NMOS whose taps serve it, xchg's n-well 2 um from the 1.8 V wells to its right.
     offm_x.clear()
-    strip(45.7, 1.0, "n", ["VSS", "BOOTB", "IN", "BOOTB", "IN"], ["PH2", "GATE", "GATE", "PH1D"], "VSS")
-    strip(52.7, 0.5, "n", ["PASSG", "BOOTB", "PASSG"], ["PH1D", "GATE"], "VSS")
+    strip(45.7, 1.0, "n", ["BOOTB", "IN", "BOOTB", "IN"], ["GATE", "GATE", "PH1D"], "VSS")
+    strip(51.7, 0.5, "n", ["VSS", "BOOTB", "PASSG", "BOOTB"], ["PH2", "PH1D", "GATE"], "VSS")
     strip(57.6, 1.0, "n", ["VDD", "OFFM", "VSS", "PH1D"], ["PH1", "PH1B", "PH1B"], "VSS")
-    strip(62.95, 1.0, "n", ["GATE", "OFFM"], ["VDD"], None, l=0.5)
-    strip(66.6, 3.0, "p", ["VDD", "BOOTT"], ["GATE"], "BOOTT", l=0.5)
-    box("hvi", 62.55, YT - 3.5, 70.0, YT + 3.05)
-    strip(72.9, 1.0, "p", ["PASSG", "VDD", "PH1D"], ["PH1D", "PH1B"], "VDD")
+    load(57.25, YB - 0.8, 3.0, 2.0, "PH1D", 60.15)
+    strip(62.95, 2.0, "n", ["GATE", "OFFM"], ["VDD"], None, l=0.5)
+    strip(66.6, 6.0, "p", ["VDD", "BOOTT"], ["GATE"], "BOOTT", l=0.5)
+    box("hvi", 62.55, YT - 6.5, 70.0, YT + 3.05)
+    strip(72.9, 3.0, "p", ["PASSG", "VDD", "PH1D"], ["PH1D", "PH1B"], "VDD")
     strip(79.2, 1.0, "p", ["BOOTT", "GATE", "BOOTT"], ["PASSG", "PASSG"], "BOOTT")
     box("m1", min(offm_x) - 0.145, YT + 1.1, max(offm_x) + 0.145, YT + 1.5)
     label("m1", "OFFM" + side, (min(offm_x) + max(offm_x)) / 2, YT + 1.3)
