@@ -125,6 +125,30 @@ bottom plate and input against level and from effects the model leaves out; whic
 found in this run. The model was not changed to fit it, and the gap is on the pending list.
 The CPU times are about twice those of the first run because the machine was shared.
 
+## At 0.8 V peak, the range at 1.62 V
+
+With the range widened to +-0.8 V the same bench ran once more at ss_cold, at 0.8 V peak:
+`signoff sim long/long.toml sine --corner ss_cold --at vpk=0.8 --out build/signoff/sine-080`
+on commit 2c20e0a (the deck takes its peak as vpk since), sampler extracted, reltol 1e-5,
+2026-12-25, 2669 s of analysis. That commit has the bootstrap before its last three sizing
+steps (6a77108, doc/boot.md), which this bench has not seen. The model's figures are the model bench at ss_cold with
+`--at amplitude=0.8` on the same commit (doc/model.md).
+
+| Figure | ss_cold, transistors | ss_cold, model |
+|---|---|---|
+| SNDR, noise-free | 92.52 dB | 96.26 dB |
+| HD3 | -92.81 dBc | |
+| HD5 | -104.83 dBc | |
+| HD7 | -115.27 dBc | |
+| noise and distortion, rms | 13.38 uV | |
+| held tone, peak | 799.71 mV | |
+| gain, held tone / input tone | 0.99964 | |
+| common-mode drift over the last warm-up period (check, below 1 mV) | 0.21 mV | |
+
+The transistors stay 32 dB clear of the specification's 60 dB before noise, and the model's
+SNDR with its noise estimate at this peak is 76.56 dB. The model reads 3.7 dB better than the
+transistors here, against 3.4 dB at 0.6 V, so the gap grows only a little with the peak.
+
 ## The gap at ss_cold: the level at the start of track
 
 The missing term is taken to grow with the tone's frequency, as the tracking terms do; those
@@ -182,6 +206,6 @@ values.
 ## What was not run
 
 No device noise (the transient has none; the noise is the model's, an estimate from
-.noise), no mismatch, no clock jitter, no SAR kickback, only one tone and one amplitude,
-and not the corner ff_cold of the specification. With the bootstrapped switch, ss_hot was not
+.noise), no mismatch, no clock jitter, no SAR kickback, only one tone, two peaks (0.6 V, and
+0.8 V at ss_cold alone), and not the corner ff_cold of the specification. With the bootstrapped switch, ss_hot was not
 run either.
