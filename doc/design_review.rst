@@ -381,7 +381,19 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - covered; OTA noise in hold 94.05 uV and total 110.94 uV at ss_hot (95.4 and 112.1 uV
        before); DC gain at +-0.8 V 62.76 dB at ss_hot, 3.2 dB under the 66 dB design figure
        (``doc/failures.md``)
-RG3_PLACEHOLDER
+   * - RG-3
+     - No turn-off order built from the existing phases keeps every bootstrap device within
+       VDD; at 0.88 V peak the stress reaches about 2.30 V.
+     - high
+     - The kit's 5 V devices at the off stack's upper NMOS (2/0.5 um) and the charger (6/0.5 um),
+       judged against their own 5.5 V rating; the boost on a local phase after PH1B; PH1B's rail
+       between VDD and VSS; boot.sp prints the turn-off lead and runs at 0.88 V.
+     - rows ``boot_stress``, ``boot_stress_5v``, ``boot_turnoff``, ``boot_vgs``;
+       ``doc/boot.md``
+     - ``boot_stress_5v`` (0.459 of the rating at most), ``boot_turnoff`` (2.86 ns at ff_cold)
+       and ``boot_vgs`` covered; ``boot_stress`` unmet after three recorded attempts at
+       1.0118 VDD (ss_cold, 6a77108; 1.0141 at 0.88 V), edges of 10-20 mV past the rails, on
+       the pending list
    * - RG-4
      - No input-path slip fails the model's SNDR row.
      - medium
