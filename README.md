@@ -48,8 +48,8 @@ fixed drive, keeps the input switch's resistance low and flat at the low supply.
 | IBIAS | in | 1.0 uA | bias current, flowing in from the supply side |
 | VCM | in | 0.9 V | common-mode reference of input and output |
 
-The held output is released within a gate delay of CLK rising (S2 starts to open 0.15 ns
-after CLK at ff_cold, and S4 starts to short the outputs 5.8 ns after it, in the whole run
+The held output is released within a gate delay of CLK rising (S2 starts to open 0.39 ns
+after CLK at ff_cold, and S4 starts to short the outputs 5.78 ns after it, in the whole run
 of the Results), so the SAR's
 sampling switch must be open before CLK rises. The clock bench prints both times
 (`t_out_valid_ns`, `t_reset_ns`).
@@ -64,44 +64,46 @@ estimated wire loads. It is copied in by `make results RUN="..."`
 in doc/accuracy.md.
 
 <!-- results: begin -->
-Whole run: `bash .ci/run` (`make test`: the Python tests, `make antenna`, `signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) with an empty HOME on a clean clone of commit 515ecf7, 2026-12-24, 27 minutes on a machine shared with a long transistor run, exit 0: 159 Python tests passed, 0 antenna violations, SIGNOFF PASS core, SIGNOFF OPEN mosh (open: the row boot_stress, unmet at every corner, and the faults summing_switch_late and s1p_one_finger, not caught; all three on the pending list). Every corner, reltol 1e-5. Every transistor row simulates the sampling network, bootstrapped switches included, from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr, range_sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise.
+Whole run: `bash .ci/run` (`make test`: the Python tests, `make antenna`, `signoff run signoff/core.toml`, then `signoff run signoff/mosh.toml`) with an empty HOME on a clean clone of commit 16e5f2d beside the shared documents, 2026-12-25, 18 minutes (1075 s), exit 0: 159 Python tests passed, 0 antenna violations over 105 devices, SIGNOFF PASS core (lock, LVS, pex, DRC, spec and faults passed), SIGNOFF OPEN mosh (open: the row boot_stress, unmet at every corner, and the faults summing_switch_late and s1p_one_finger, not caught; all three on the pending list; the fault vbnc_three_units fails the sndr row, summing_switch_last fails function_tt and boot_plate_on_vss fails boot_vgs). Every corner, reltol 1e-5. Every transistor row simulates the sampling network, bootstrapped switches included, from the extraction of the drawn core (Magic, capacitance) and the OTA, CMFB, bias and clock generator from the schematic with junction areas and estimated wire loads; signoff's status words say 'on the schematic' because those blocks are. The sndr, range_sndr and noise rows come from the error model (doc/model.md), whose parameters are block simulations at the same corner; noise is an estimate from .noise.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1063 | mV | tt | 0.1063 | 0.1063 | met on the schematic |
-| the same held-output error at every corner | at most 2.3 | 0.127 | mV | ss_hot | 0.1063 | 0.127 | met on the schematic |
-| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1271 | mV | ss_hot | 0.103 | 0.1271 | met on the schematic |
-| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 7.746 | uV | ss_hot | 1.26 | 7.746 | met on the schematic |
-| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.01987 | % | ss_hot | 0.01751 | 0.01987 | met on the schematic |
-| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 1.7919 | mV | tt, sigma of 30 samples | 1.7919 | 1.7919 | met on the schematic |
+| largest \|held output - input\|, differential, at the end of the hold, for -0.6, 0 and +0.6 V differential through the 1 kOhm source into the 2 pF SAR load; two LSB of the 10-bit converter | at most 2.3 | 0.1271 | mV | tt | 0.1271 | 0.1271 | met on the schematic |
+| the same held-output error at every corner | at most 2.3 | 0.1389 | mV | ff_cold | 0.1206 | 0.1389 | met on the schematic |
+| \|held output - input\| of a +0.6 V differential input at the end of the hold that ends 100 us after the supply starts a 10 us ramp from 0 V, clock and bias current running from the start | at most 2.3 | 0.1384 | mV | ff_cold | 0.1213 | 0.1384 | met on the schematic |
+| largest residual after a least-squares straight line through the held output at 17 DC levels evenly across +-0.6 V differential; transistors | at most 300 | 4.233 | uV | ss_hot | 0.4328 | 4.233 | met on the schematic |
+| \|slope - 1\| of that straight line, in per cent, before trim; transistors | at most 0.2 | 0.0232 | % | ff_cold | 0.0199 | 0.0232 | met on the schematic |
+| input-referred offset before trim (held differential output at zero input, divided by the gain), fixed-seed mismatch at the typical corner; transistors | at most 4 | 1.7216 | mV | tt, sigma of 30 samples | 1.7216 | 1.7216 | met on the schematic |
 | \|error\| of the held differential output at the end of a 2.5 us hold after a full-scale step of the input (-0.6 to +0.6 V differential), against its final value in the same run; transistors | at most 0.6 | 0.0001 | mV | ss_hot | 0 | 0.0001 | met on the schematic |
-| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 86.523 | deg | ss_cold | 86.523 | 86.796 | met on the schematic |
-| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 88.21 | deg | ss_cold | 88.21 | 89.377 | met on the schematic |
-| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 16.704 | uA | tt | 16.704 | 16.704 | met on the schematic |
-| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 71.69 | dB | ss_hot | 71.69 | 74.04 | met on the schematic |
-| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 | 8.524 | uV | tt | 8.524 | 8.524 | met on the schematic |
-| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 5e-05 | mV | ff_cold temp=125 | 0 | 5e-05 | met on the schematic (stretch) |
-| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 | 112.11 | uV | ss_hot | 85.58 | 112.11 | met on the schematic (stretch) |
-| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 7.2242 | mV | ff_cold | 0.7128 | 7.2242 | met on the schematic |
-| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.412 | ns | ff_cold | 2.412 | 6.409 | met on the schematic |
-| later of PH1 10 % / PH1B 90 % to the earlier of PH2 10 % rising / PH2B 90 % falling, and the same rule at the other edge with PH1E (DR-4) | at least 1 | 2.98 | ns | ff_cold | 2.98 | 8.36 | met on the schematic |
-| time PH2 stays above 90 % in one hold | at least 2.45 | 2.4828 | us | ss_hot | 2.4828 | 2.4931 | met on the schematic |
-| CLK 50 % rising to S2 starting to open (PH2 90 % falling or PH2B 10 % rising): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.15 | ns | ff_cold | 0.15 | 0.28 | met on the schematic |
-| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 110.7 | Ohm | ss_hot | 43.436 | 110.7 | met on the schematic |
-| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 10.049 | Ohm | ss_cold | 0.67492 | 10.049 | met on the schematic |
-| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3913.6 | Ohm | ss_cold | 877.82 | 3913.6 | met on the schematic |
+| phase margin of the OTA's differential loop in the hold configuration, with the sampling network, SAR load and CMFB capacitors; schematic with estimated wire loads | at least 55 | 86.506 | deg | ss_cold | 86.506 | 86.772 | met on the schematic |
+| phase margin of the common-mode feedback loop, printed for the hold and for the track configuration, each value judged | at least 55 | 84.354 | deg | ff_cold | 84.354 | 87.423 | met on the schematic |
+| average current from the supply over whole clock periods in steady operation, the 200 kS/s clock generator and the bias current included; transistors | at most 25 | 17.545 | uA | tt | 17.545 | 17.545 | met on the schematic |
+| SNDR of a 0.6 V-peak differential sine near 95 kHz through the 1 kOhm source, sampled at 200 kS/s, from the error model with parameters from block simulations at the same corner; the worst corner binds | at least 60 | 71.79 | dB | ss_hot | 71.79 | 74.09 | met on the schematic |
+| largest \|model held error - transistor held error\| over the 17 DC levels, held error being output minus input | at most 100 | 6.819 | uV | tt | 6.819 | 6.819 | met on the schematic |
+| drift of the held differential output over a 2.5 us hold at 125 C, full-scale input; transistors | at most 0.3 | 2.5e-05 | mV | ff_cold temp=125 | 0 | 2.5e-05 | met on the schematic (stretch) |
+| total sampled noise, rms differential, input-referred: kT/C and the OTA's noise in hold; an estimate from .noise, labelled as one | at most 120 | 110.95 | uV | ss_hot | 84.96 | 110.95 | met on the schematic (stretch) |
+| output common mode in track, read against VCM: the VBCM replica keeps it within 30 mV | at most 30 | 6.317 | mV | ff_cold | 1.8185 | 6.317 | met on the schematic |
+| PH1E 10 % falling to the earlier of PH1 90 % falling and PH1B 10 % rising: the sampling order, both halves of S1 (DR-4) | at least 1, at most 15 | 2.409 | ns | ff_cold | 2.409 | 6.403 | met on the schematic |
+| later of PH1 10 % / PH1B 90 % to the first of S2's gates starting to close (PH2B 90 % falling on the weak device, FLIP 10 % rising, FLIPB 90 % falling inside the sampler), and at the other edge from the last of S2's gates open to the first of PH1E, PH1 and PH1B starting to close (DR-4) | at least 1 | 2.42 | ns | ff_cold | 2.42 | 7.22 | met on the schematic |
+| time S2 stays closed in one hold, from its weak device fully on (PH2B 10 % falling) to the first of its gates starting to open; the main device's share is printed beside it as hold_main_us | at least 2.45 | 2.483 | us | ss_hot | 2.483 | 2.4935 | met on the schematic |
+| CLK 50 % rising to S2 starting to open (PH2B 10 % rising, FLIP 90 % falling or FLIPB 10 % rising, whichever is first): the held output is never released before CLK rises, so a SAR whose switch is open by then reads a settled sample (SR-1) | at least 0 | 0.39 | ns | ff_cold | 0.39 | 0.76 | met on the schematic |
+| S1 on-resistance averaged over 0.6-1.2 V a side (DR-6) | at most 1000 | 118.3 | Ohm | ss_hot | 45.982 | 118.3 | met on the schematic |
+| S1 on-resistance, peak to edge over 0.6-1.2 V a side, the term that sets tracking distortion (DR-6) | at most 800 | 11.736 | Ohm | ss_cold | 1.2867 | 11.736 | met on the schematic |
+| S2 on-resistance, highest over 0.6-1.2 V: its pole with the bottom plate sits inside the hold loop | at most 10000 | 3853.1 | Ohm | ss_cold | 838.27 | 3853.1 | met on the schematic |
 | S4 on-resistance at VCM: the output short that starts every hold from zero | at most 100000 | 22456 | Ohm | ss_cold | 4356.1 | 22456 | met on the schematic |
-| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.50118 | V | ss_cold | 0.50011 | 0.50118 | met on the schematic |
-| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 210.42 | mV | ss_cold | 210.42 | 214.62 | met on the schematic |
-| VCMI at fast devices, 1.62 V, 125 C, the row vcmi's limits (DR-9) | at least 0.42, at most 0.52 | 0.50032 | V | ff_cold temp=125 vdd=1.62 | 0.50032 | 0.50032 | met on the schematic |
-| lowest VGS of the bootstrapped switch Msw over the last 2 us of track, gate to either side, at -0.66, 0 and +0.66 V differential, divided by VDD (BR-5) | at least 0.8 | 0.85496 | VDD | ff_cold | 0.85496 | 0.88053 | met on the schematic |
-| largest \|VGS\|, \|VGD\| or \|VDS\| of Msw and every bootstrap transistor, both sides, over three whole periods at +-0.66 V with every clock edge, divided by VDD | at most 1 | 1.3562 | VDD | ss_cold | 1.143 | 1.3562 | missed on the schematic |
-| the sndr row's model SNDR with the tone at 0.62 V peak differential, the widest range reached at 1.62 V (BR-2) | at least 60 | 71.97 | dB | ss_hot amplitude=0.62 | 71.97 | 74.32 | met on the schematic |
-| lowest SUMP or SUMN with +-0.682 V differential, 10 % over the widest range reached at 1.62 V (BR-2) | at least 150 | 201.22 | mV | ss_cold vpk=0.682 | 201.22 | 206.32 | met on the schematic |
-| smallest saturation margin of any OTA device with +-0.62 V differential held at the output in hold, the widest range reached at 1.62 V (BR-2) | at least 50 | 54.153 | mV | ss_hot vpk=0.62 | 54.153 | 69.912 | met on the schematic |
-| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 1.772 | uV | tt sample 2 | 0.7987 | 1.772 | met on the schematic |
-| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.0183 | % | tt sample 3 | 0.01586 | 0.0183 | met on the schematic |
-| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 12.412 | mV | tt sample 10 | 0.3421 | 12.412 | met on the schematic |
+| the OTA's input common mode, made from VCM by a ratio (DR-9) | at least 0.42, at most 0.52 | 0.50124 | V | ss_cold | 0.50014 | 0.50124 | met on the schematic |
+| lowest SUMP or SUMN over the hold, S1's release and the flip included, with +-0.66 V differential input, 10 % over the full scale (DR-9) | at least 150 | 243.9 | mV | ss_cold | 243.9 | 293.34 | met on the schematic |
+| VCMI at fast devices, 1.62 V, 125 C, the row vcmi's limits (DR-9) | at least 0.42, at most 0.52 | 0.50036 | V | ff_cold temp=125 vdd=1.62 | 0.50036 | 0.50036 | met on the schematic |
+| lowest VGS of the bootstrapped switch Msw over the last 2 us of track, gate to either side, at -0.66, 0 and +0.66 V differential, divided by VDD (BR-5) | at least 0.8 | 0.85148 | VDD | ff_cold | 0.85148 | 0.86103 | met on the schematic |
+| largest \|VGS\|, \|VGD\| or \|VDS\| of Msw and every 1.8 V bootstrap transistor, both sides, over three whole periods at +-0.66 V with every clock edge, divided by VDD | at most 1 | 1.0118 | VDD | ss_cold | 1.009 | 1.0118 | missed on the schematic |
+| largest \|VGS\|, \|VGD\| or \|VDS\| of the bootstrap's 5 V transistors (off stack's upper NMOS, charger PMOS), both sides, over the same periods, divided by their 5.5 V gate rating | at most 1 | 0.45911 | rating | ff_cold | 0.43284 | 0.45911 | met on the schematic |
+| at each turn-off over the same periods, both sides: time from Msw's gate falling through its threshold above the lower of its two ends to PH2 rising through 10 %, so Msw is off before S2 puts the output on the bottom plate | at least 0 | 2.8614 | ns | ff_cold | 2.8614 | 7.9426 | met on the schematic |
+| the sndr row's model SNDR with the tone at 0.8 V peak differential, the range at 1.62 V (BR-2, RG-1..RG-4) | at least 60 | 74.19 | dB | ss_hot amplitude=0.8 | 74.19 | 76.55 | met on the schematic |
+| lowest SUMP or SUMN with +-0.88 V differential, 10 % over the range at 1.62 V (BR-2, RG-1) | at least 150 | 166.65 | mV | ss_cold vpk=0.88 | 166.65 | 216.48 | met on the schematic |
+| smallest saturation margin of any OTA device with +-0.8 V differential held at the output in hold, the range at 1.62 V (BR-2, RG-2) | at least 50 | 52.499 | mV | ff_cold vpk=0.8 | 52.499 | 65.871 | met on the schematic |
+| largest residual after the least-squares line through 17 DC levels, every one of 10 mismatch samples | at most 300 | 1.679 | uV | tt sample 1 | 0.7173 | 1.679 | met on the schematic |
+| \|slope - 1\| of that line before trim, every one of 10 mismatch samples | at most 0.2 | 0.02344 | % | tt sample 7 | 0.01753 | 0.02344 | met on the schematic |
+| output common mode in track against VCM, every one of 10 mismatch samples | at most 30 | 8.6614 | mV | tt sample 10 | 3.0175 | 8.6614 | met on the schematic |
 <!-- results: end -->
 
 Rows that are not met, and parts of the specification not built yet, are in
@@ -135,51 +137,56 @@ failed is on the pending list. `.ci/run` installs what it needs and runs `make t
 Budgets are from the architecture. Measured values are at tt with reltol 1e-5, each printed
 by the bench named in the whole run of the Results: the sampling network is the extraction
 of the drawn core (capacitance only), every other block the schematic with estimated wire
-loads. Noise figures are estimates from .noise.
+loads. The worst corner's figure is in brackets where it differs. Noise figures are estimates
+from .noise.
 
 | quantity | budget | measured | run |
 |---|---|---|---|
-| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 16.70 uA | supply |
+| supply current, whole circuit, current drawn from VCM included | 17.2 uA (limit 25) | 17.55 uA, 0.35 uA over the budget with the bias generator's replicas (doc/failures.md) | supply |
 | of which drawn from VCM (VCMI divider and the switched charge of Cs) | - | 0.99 uA | supply |
-| OTA current | 12.0 uA | 11.74 uA | loop (op) |
-| bias current, IBIAS excluded | 3.0 uA | 2.63 uA | loop (op) |
+| OTA current | 12.0 uA | 11.68 uA | loop (op) |
+| bias current, IBIAS excluded | 3.0 uA | 3.12 uA: the VBNC and VBPC replicas of the range at 1.62 V (doc/range.md) | loop (op) |
 | CMFB current | 0.2 uA | 0.00 uA | loop (op) |
-| clock generator, switch gates included | 1.0 uA | 0.28 uA | clock (replica) |
-| OTA DC gain at VCM | >= 72 dB | 75.5 dB | loop |
-| feedback factor beta in hold, extracted core (schematic: 0.934) | - | 0.929 | loop |
-| gain term 1/(A beta) | - | 0.0175 % | dc |
-| loop unity-gain frequency, hold | >= 3 MHz GBW | 2.64 MHz, lowered by the OTA's 1 pF output loads for noise (doc/failures.md); settling 0 mV at every corner | loop |
-| phase margin, differential, hold | >= 65 deg target | 86.8 deg | loop |
-| phase margin, common mode, hold / track | >= 65 deg target | 89.1 / 88.6 deg | loop |
-| smallest saturation margin in the OTA, outputs at VCM | >= 50 mV | 71 mV (56 mV at ff_cold and at ss_cold) | loop (op) |
-| the same with +-0.62 V held at the output | >= 50 mV | 70 mV (54 mV at ss_hot) | swing |
-| early gap t_e | 1-15 ns | 3.90 ns | clock |
-| non-overlap t_no | >= 1 ns | 4.92 ns | clock |
-| hold window | >= 2.45 us | 2.49 us | clock |
-| input switch (S1 with Msw) on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 66.7 / 2.2 Ohm (73.3 / 10.0 Ohm at ss_cold) | ron |
-| Msw's lowest VGS in track | >= 0.8 VDD | 0.868 VDD (0.855 VDD at ff_cold) | boot |
-| S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.37 / 8.29 kOhm | ron |
+| clock generator, switch gates included | 1.0 uA | 0.26 uA | clock (replica) |
+| OTA DC gain at VCM | >= 72 dB | 74.1 dB (73.2 dB at ff_cold) | loop |
+| OTA DC gain with +-0.8 V held | >= 66 dB by design | 71.7 dB (62.8 dB at ss_hot, 3.2 dB short: doc/failures.md) | swing |
+| feedback factor beta in hold, extracted core | - | 0.931 | loop |
+| gain term 1/(A beta) | - | 0.0213 % | loop |
+| loop unity-gain frequency, hold | >= 3 MHz GBW | 2.57 MHz, lowered by the OTA's 1 pF output loads for noise (doc/failures.md); settling 0 mV at every corner | loop |
+| phase margin, differential, hold | >= 65 deg target | 86.8 deg (86.5 deg at ss_cold and ff_cold) | loop |
+| phase margin, common mode, hold / track | >= 65 deg target | 86.7 / 85.4 deg (85.8 / 84.4 deg at ff_cold) | loop |
+| smallest saturation margin in the OTA, outputs at VCM | >= 50 mV | 65 mV (53 mV at ff_cold) | loop (op) |
+| the same with +-0.8 V held at the output | >= 50 mV | 64 mV (52.5 mV at ff_cold) | swing |
+| early gap t_e | 1-15 ns | 3.89 ns (2.41 ns at ff_cold) | clock |
+| non-overlap t_no, at S2's gates | >= 1 ns | 4.18 ns (2.42 ns at ff_cold) | clock |
+| hold window, S2 closed | >= 2.45 us | 2.490 us (2.483 us at ss_hot) | clock |
+| S2's main device closing after its weak device (t_flip) | - | 101 ns (61-181 ns over the corners) | clock |
+| input switch (S1 with Msw) on-resistance, mean / peak to edge | <= 1000 / 800 Ohm | 71.2 / 2.2 Ohm (82.0 / 11.7 Ohm at ss_cold) | ron |
+| Msw's lowest VGS in track | >= 0.8 VDD | 0.858 VDD (0.851 VDD at ff_cold) | boot |
+| Msw's gate below its threshold before PH2 rises | >= 0 ns | 4.69 ns (2.86 ns at ff_cold) | boot |
+| the bootstrap's 5 V devices against their 5.5 V rating | <= 1 | 0.449 (0.459 at ff_cold) | boot |
+| S2 / S4 on-resistance | <= 10 / 100 kOhm | 1.40 / 8.29 kOhm | ron |
 | VCMI | 0.42-0.52 V | 0.500 V | sum |
-| lowest SUMx at +-0.66 V | >= 150 mV | 213 mV | sum |
-| output common mode against VCM | <= 30 mV | 4.9 mV | function |
-| sampled noise, kT/C, 2kT/(beta Cs) | 65 uV at 125 C | 54.3 uV (58.9 uV at ss_hot) | model |
-| sampled noise, OTA in hold | <= 80 uV | 87.2 uV (95.4 uV at ss_hot) | model |
-| sampled noise, total | <= 103 uV (stretch limit 120) | 102.7 uV (112.1 uV at ss_hot) | model |
-| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 104.8 dB at tt, 99.2 dB at ss_cold | model |
+| lowest SUMx at +-0.66 V / at +-0.88 V | >= 150 mV | 269 / 192 mV (244 / 167 mV at ss_cold) | sum |
+| output common mode against VCM | <= 30 mV | 5.0 mV (6.3 mV at ff_cold) | function |
+| sampled noise, kT/C, 2kT/(beta Cs) | 65 uV at 125 C | 54.3 uV (58.8 uV at ss_hot) | model |
+| sampled noise, OTA in hold | <= 80 uV | 85.9 uV (94.1 uV at ss_hot) | model |
+| sampled noise, total | <= 103 uV (stretch limit 120) | 101.6 uV (111.0 uV at ss_hot) | model |
+| SNDR split: distortion and settling | <= 295 uV rms (62.6 dB) | 104.6 dB at tt, 98.2 dB at ss_cold; 99.6 and 96.0 dB at 0.8 V peak | model |
 
-The drawn core (doc/layout.md; `make layout`, extraction by `signoff extract
-signoff/core.toml mosh_sampler` and `python3 layout/core_caps.py`):
+The drawn core (doc/layout.md; `make layout`, and `python3 layout/core_caps.py` on the
+extraction that the whole run of the Results simulated, build/signoff/mosh/netlists/mosh_sampler.spice):
 
 | quantity | budget | extracted |
 |---|---|---|
-| core outline, bootstrapped switches and boot capacitors included | within 130 x 100 um | 112.85 x 82.52 um, 9312 um2 |
+| core outline, bootstrapped switches and boot capacitors included | within 130 x 100 um | 114.65 x 89.12 um, 10218 um2 |
 | Cs a side, MIM units and the wiring in parallel with them | 3 pF | 3019.5 fF (3133.7 fF before met4 was cut to straps) |
 | capacitance at SUMx besides Cs (1.5 fF of it to the other SUMx) | - | 17.4 fF (52.9 fF, 40.0 fF to the other SUMx, before) |
-| capacitance at BPx besides Cs | - | 79.5 fF |
+| capacitance at BPx besides Cs | - | 100.4 fF (8.5 fF of it to OUTx, 7.6 fF to the flip phase) |
 | SUMx to OUTx, same side / cross side | as small as drawn (1 fF is -0.033 % of gain) | 0.013 fF / none extracted |
-| PH1E to VCMI | - | 0.61 fF (28.4 fF before the VSS rail between them) |
+| PH1E to VCMI | - | 0.86 fF (28.4 fF before the VSS rail between them) |
 | Cb a side | 400 fF | 401.2 fF |
-| antenna (Magic's antennacheck, `make antenna`) | no violation | 0 violations over 92 devices |
+| antenna (Magic's antennacheck, `make antenna`) | no violation | 0 violations over 105 devices |
 
 ## The technique, measured
 
@@ -190,15 +197,15 @@ over -0.6, 0 and +0.6 V as:
 
 | S3 driven by | order at the sampling edge | held error |
 |---|---|---|
-| PH1E (the design) | S3, then S1's NMOS and Msw, then S1's PMOS | 0.106 mV |
-| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS and Msw, then S1's PMOS | 0.071 mV |
-| PH2B (planted fault `summing_switch_last`) | both halves of S1 and Msw, then S3: top-plate sampling | 4.82 mV |
+| PH1E (the design) | S3, then S1's NMOS and Msw, then S1's PMOS | 0.127 mV |
+| PH1 (planted fault `summing_switch_late`) | S3 with S1's NMOS and Msw, then S1's PMOS | 0.092 mV |
+| PH2B (planted fault `summing_switch_last`) | both halves of S1 and Msw, then S3: top-plate sampling | 5.90 mV |
 
 With S3 on PH1 the bottom plate is still released last, by S1's PMOS half, so the held error
 stays small; it even falls, because the NMOS side's charge adds gain opposite to the OTA's
 1/(A beta) term. That fault is not caught and stays on the pending list as a miss. With S3
 on PH2B the signal-dependent charge of the input switches lands on the sample, and
-function_tt fails by a factor of two. Msw's own charge is nearly independent of the signal,
+function_tt fails at more than twice its limit. Msw's own charge is nearly independent of the signal,
 since its gate drive is, so the held error of that fault is smaller than with the gate alone
 (14.10 mV on d1fb911), which is why the gate stays beside it.
 
@@ -219,23 +226,24 @@ is the circuit before the switch, from the whole run on d1fb911 (Ron) and the mo
 
 | figure, 0.6-1.2 V a side | gate alone tt | gate alone ss_cold | with Msw tt | with Msw ss_cold | with Msw ss_hot | with Msw ff_cold |
 |---|---|---|---|---|---|---|
-| Msw's lowest VGS in track, +-0.66 V | - | - | 0.868 VDD | 0.881 VDD | 0.870 VDD | 0.855 VDD |
-| input switch on-resistance, mean | 312 Ohm | 568 Ohm | 66.7 Ohm | 73.3 Ohm | 110.7 Ohm | 43.4 Ohm |
-| the same, peak to edge | 68.9 Ohm | 587 Ohm | 2.2 Ohm | 10.0 Ohm | 9.7 Ohm | 0.7 Ohm |
-| model SNDR without noise, 0.6 V peak, 95 kHz | 94.09 dB | 70.79 dB | 104.78 dB | 99.23 dB | 99.11 dB | 105.28 dB |
-| model HD3 | | -71 dBc | -104.79 dBc | -99.51 dBc | -99.22 dBc | -105.29 dBc |
+| Msw's lowest VGS in track, +-0.66 V | - | - | 0.858 VDD | 0.857 VDD | 0.861 VDD | 0.851 VDD |
+| input switch on-resistance, mean | 312 Ohm | 568 Ohm | 71.2 Ohm | 82.0 Ohm | 118.3 Ohm | 46.0 Ohm |
+| the same, peak to edge | 68.9 Ohm | 587 Ohm | 2.2 Ohm | 11.7 Ohm | 10.7 Ohm | 1.3 Ohm |
+| model SNDR without noise, 0.6 V peak, 95 kHz | 94.09 dB | 70.79 dB | 104.63 dB | 98.17 dB | 101.18 dB | 105.24 dB |
+| model HD3 | | -71 dBc | -104.64 dBc | -98.43 dBc | -101.21 dBc | -105.24 dBc |
 
-The low-supply distortion falls by 28 dB, and the SNDR is now set by the sampled noise at
-every corner (sndr row: 71.69 dB worst, ss_hot). The same tone through the whole
-circuit on transistors (`make sine`, doc/sine.md) gives 103.98 dB without noise at tt and
-95.83 dB at ss_cold against the gate alone's 71.03 dB there; the model reads 0.8 dB and
-3.4 dB higher, and the gap at ss_cold, outside the 2 dB the two are held to, is on the
-pending list.
+The low-supply distortion falls by 27 dB, and the SNDR is set by the sampled noise at
+every corner (sndr row: 71.79 dB worst, ss_hot). The same tone through the whole
+circuit on transistors (`make sine`, doc/sine.md, on e23b42c) gives 103.98 dB without noise
+at tt and 95.83 dB at ss_cold against the gate alone's 71.03 dB there; the model on that
+circuit read 0.8 dB and 3.4 dB higher. At 0.8 V peak at ss_cold (2c20e0a) the transistors
+read 92.52 dB and the model 96.26 dB. The gap at ss_cold, outside the 2 dB the two are held
+to, is on the pending list.
 
 The voltage across the bootstrap's devices is judged by the rows boot_stress (1.8 V devices
 against VDD) and boot_stress_5v (the two 5 V devices a side against their rating). The 5 V
-devices stand at most 0.46 of their rating. boot_stress is not met: on the extracted core at
-6a77108 it reads 1.0090 to 1.0118 VDD over the four corners, from edges of 10 to 20 mV past
+devices stand at most 0.46 of their rating. boot_stress is not met: in the whole run of the
+Results it reads 1.0090 to 1.0118 VDD over the four corners, as on 6a77108, from edges of 10 to 20 mV past
 the rails lasting a few ns (the local boost phase as PH1B rises, and each phase driver's own
 input edge, which no bootstrap gate on a phase can avoid). Every steady state stays within VDD.
 The three attempts at the 5 V topology and what remains are in doc/boot.md; the row is on
@@ -283,15 +291,21 @@ gain curve, the SUMx-to-OUTx coupling, the offset at zero input, settling, and t
 noise. Its `model` bench runs the block simulations it needs at each corner (the ron bench's
 transient, which charges the boot capacitor, and model/decks/) and prints the SNDR of the
 95.117 kHz test tone over 1024 coherent samples. At the worst corner, ss_hot, the model gives
-71.69 dB against the specification's 60 dB, set by the sampled noise; distortion alone is
-99.1 dB or better at every corner. The `agree` bench puts the model beside the dc bench's
-transistors at tt: 8.52 uV apart at most over the 17 levels (limit 100 uV).
+71.79 dB against the specification's 60 dB, set by the sampled noise; distortion alone is
+98.2 dB or better at every corner, and 92.0 dB or better at 0.8 V peak. The `agree` bench puts
+the model beside the dc bench's transistors at tt: 6.82 uV apart at most over the 17 levels
+(limit 100 uV). These are the whole run of the Results.
 
 The planted slip s1p_one_finger (S1's PMOS with one finger of twelve) took the model's SNDR to
-55.74 dB at ss_cold with the gate alone; with Msw beside it the SNDR does not move (74.04 dB),
-so it is no longer caught and is a listed miss. The bootstrap's own slip boot_plate_on_vss
-(Cb's bottom plate on VSS) takes Msw's VGS from 0.88 VDD to below zero at +0.66 V at ss_cold
-and is caught by boot_vgs.
+55.74 dB at ss_cold with the gate alone; with Msw beside it the SNDR does not move (74.10 dB
+with it, 74.09 dB without), so it is no longer caught and is a listed miss. A slip elsewhere
+that moves a model row is planted instead: vbnc_three_units feeds the NMOS cascode bias from
+three tail units where two belong (a copy-and-paste of the line above it), so the NMOS
+cascodes leave saturation as an output swings low. The OTA's gain at VCM then reads 65.69 dB
+at ss_hot and the model's SNDR falls to 57.99 dB at tt, 56.61 dB at ss_hot and 55.96 dB at
+ff_cold (73.82 dB at ss_cold), and the sndr row catches it (doc/model.md). The bootstrap's own slip boot_plate_on_vss
+(Cb's bottom plate on VSS) takes Msw's lowest VGS at ss_cold from 0.857 VDD to -0.30 VDD and
+is caught by boot_vgs.
 
 doc/datasheet.md gives the key parameters over the corners, the interface, the phases, the
 rule for the SAR, the restart after a clock stop and the plots.

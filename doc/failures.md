@@ -308,3 +308,15 @@ on the schematic unless a scratch deck is named. All dated 2026-12-24.
 - Fix: S2 in two steps (ad15061): a weak PMOS on PH2B closes on the edge, the main switch on a
   local delayed phase 64-188 ns later. The same bench read 181.6 mV at ss_cold on 0321e4d, and
   175.73 mV with the reworked OTA on 2c20e0a.
+  The whole run of 16e5f2d, with the bootstrap's last sizing, reads 166.65 mV there.
+
+## Bias generator over its current budget
+- Block: mosh_bias. Seen: loop bench (operating point) at tt in the whole run of 16e5f2d,
+  3.12 uA drawn by the bias generator with IBIAS excluded, against the architecture's 3.0 uA;
+  the supply current is 17.55 uA at tt against the 17.2 uA of the budget (limit 25 uA).
+- Cause: the cascode biases of the range at 1.62 V are replicas built from units of the devices
+  they protect (doc/range.md), each unit at a set fraction of its own current; with them the
+  generator draws 0.49 uA more than with the triode-device diodes (2.63 uA on 515ecf7).
+- Fix: none. The 0.35 uA over the budget comes out of the 7.8 uA reserve under the 25 uA
+  limit. Smaller replica branches were not tried: a replica at a lower current than the units
+  it copies no longer tracks their Vdsat.

@@ -11,10 +11,10 @@ capacitance only). The OTA, CMFB, bias and clock generator stay schematic with w
 
 ## Floorplan
 
-The core is 112.85 x 82.52 um, 9312 um2 (printed by `make layout`; the drawing before the
-bootstrapped switch was 104.92 x 82.52 um). Coordinates below are in um, with the origin at
-the lower-left capm corner of the array, so the cell spans x = -4.00 to 108.85 and
-y = -21.30 to 61.22.
+The core is 114.65 x 89.12 um, 10218 um2 (printed by `make layout` on 16e5f2d; 112.85 x
+82.52 um before the bootstrap's 5 V devices and the two-step S2, and 104.92 x 82.52 um before
+the bootstrapped switch). Coordinates below are in um, with the origin at the lower-left capm
+corner of the array, so the cell spans x = -4.00 to 110.65 and y = -24.60 to 64.52.
 
 The P half is drawn above the array and the N half is its mirror image about the array's
 horizontal axis (y = 19.96). ABBA over BAAB maps every A unit onto a B unit under that
@@ -134,11 +134,11 @@ schematic and the drawing alike.
 
 ## Capacitance at SUMx, BPx and the bootstrap
 
-From `signoff extract signoff/core.toml mosh_sampler`, then `python3 layout/core_caps.py`
-(extracted layout, typical MIM values for the units). The earlier column is the drawing of
-b3f895c, as recorded before this change.
+From `signoff extract signoff/core.toml mosh_sampler` (b3f895c), and from the extraction that
+the whole run of 16e5f2d simulated (build/signoff/mosh/netlists/mosh_sampler.spice), each
+read by `python3 layout/core_caps.py` (extracted layout, typical MIM values for the units).
 
-| Per side (P and N read the same) | b3f895c | now |
+| Per side (P and N read the same) | b3f895c | 16e5f2d |
 |---|---|---|
 | MIM units (4 x 19.22 um) | 3005.9 fF | 3005.9 fF |
 | plate-to-plate wiring in parallel with them | 127.7 fF | 13.5 fF |
@@ -146,15 +146,16 @@ b3f895c, as recorded before this change.
 | wiring at SUMx besides Cs | 52.9 fF | 17.4 fF |
 | of which to the other SUMx | 40.0 fF | 1.5 fF |
 | of which to VSS | 11.4 fF | 13.1 fF |
-| wiring at BPx besides Cs | 76.6 fF | 79.5 fF |
-| of which to VSS / the other BPx / INx | 44.5 / 24.0 / 3.5 fF | 44.4 / 24.0 / 4.7 fF |
+| wiring at BPx besides Cs | 76.6 fF | 100.4 fF |
+| of which to VSS / the other BPx / INx | 44.5 / 24.0 / 3.5 fF | 46.3 / 24.0 / 4.8 fF |
+| of which to its own OUTx / FLIP / FLIPB | | 8.5 / 7.6-7.7 / 1.2 fF |
 | C_same, SUMx to its own OUTx | none extracted | 0.013 fF |
 | C_cross, SUMx to the other OUTx | none extracted | none extracted |
 | gain term -(C_same - C_cross)/Cs | 0 | -0.0004 % |
 | C_xbp, SUMx to the other BPx (sampled like Cs, no gain term) | 1.398 fF | 2.590 fF |
-| PH1E to VCMI | 28.4 fF | 0.61 fF |
+| PH1E to VCMI | 28.4 fF | 0.86 fF |
 | Cb (14 x 14 um) | | 401.2 fF |
-| wiring at GATEx / BOOTTx / BOOTBx / PASSGx | | 9.4 / 11.5 / 14.8 / 5.7 fF |
+| wiring at GATEx / BOOTTx / BOOTBx / PASSGx | | 13.5 / 17.9-18.2 / 18.3-18.4 / 7.6 fF |
 
 Magic puts capm on its own plane, so met4 over capm over met3 is extracted at 84 aF/um2
 although capm, tied to met4, ends the field in silicon. With met4 over the whole top plate

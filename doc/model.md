@@ -73,16 +73,18 @@ ss_cold and ss_hot (datasheet, The model against the transistors).
 
 The table gives the model's SNDR of the test tone at the specification's 0.6 V peak and at
 0.8 V peak, without noise (sndr_distortion_db) and with the estimated noise added
-(sndr_db). Each figure is one `signoff sim signoff/mosh.toml model --corner C` run, with
-`--at amplitude=0.8` for the wider tone, on commit 2c20e0a (2026-12-25), the sampler from
-its extraction and every other block schematic, reltol 1e-5.
+(sndr_db). Each figure is from the model bench in the whole run of the README's Results, the
+clean-clone run of `bash .ci/run` on commit 16e5f2d (2026-12-25): the rows sndr and
+range_sndr (`--at amplitude=0.8`), the sampler from its extraction and every other block
+schematic, reltol 1e-5. On 2c20e0a, before the bootstrap's last sizing, the same runs read
+within 0.23 dB of these.
 
 | corner | 0.6 V, no noise | 0.6 V, with noise | 0.8 V, no noise | 0.8 V, with noise | noise rms |
 |---|---|---|---|---|---|
-| tt | 104.63 dB | 72.56 dB | 99.60 dB | 75.03 dB | 101.58 uV |
-| ss_cold | 98.40 dB | 74.09 dB | 96.26 dB | 76.56 dB | 84.95 uV |
-| ss_hot | 101.29 dB | 71.79 dB | 92.08 dB | 74.19 dB | 110.94 uV |
-| ff_cold | 105.22 dB | 73.21 dB | 101.14 dB | 75.69 dB | 94.26 uV |
+| tt | 104.63 dB | 72.56 dB | 99.59 dB | 75.03 dB | 101.59 uV |
+| ss_cold | 98.17 dB | 74.09 dB | 96.03 dB | 76.55 dB | 84.96 uV |
+| ss_hot | 101.18 dB | 71.79 dB | 92.04 dB | 74.19 dB | 110.95 uV |
+| ff_cold | 105.24 dB | 73.21 dB | 101.14 dB | 75.69 dB | 94.27 uV |
 
 Noise sets the SNDR at every corner. Distortion alone stays above 92 dB, so the wider tone
 gains about 2.5 dB with noise, while its distortion grows by 2 to 9 dB. The most is at
@@ -112,8 +114,8 @@ at the operating point of the hold deck (model/decks/hold.sp) with the slip in p
 
 The clean column is the table above. The slip's column comes from a copy of commit 2c20e0a
 with the patch applied by `patch -p1`, each corner run as `signoff sim signoff/mosh.toml
-model --corner C` (0.6 V peak, sampler from its extraction). The 0.62 V tone of range_sndr
-fails at the same three corners (57.60, 56.31 and 55.89 dB). At ss_cold, where VBNC rises
+model --corner C` (0.6 V peak, sampler from its extraction); the faults check of the whole
+run of 16e5f2d read the same four figures. A 0.62 V tone fails at the same three corners (57.60, 56.31 and 55.89 dB). At ss_cold, where VBNC rises
 least, the cascodes keep 359 mV above Vdsat at VCM, more than each output's 0.3 V swing, and
 the figure hardly moves. On the same copy the swing bench at tt (`--at vpk=0.6`) reads -127
 mV at xncasn and xncasp on the low output, against +65 mV on the clean tree.

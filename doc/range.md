@@ -263,7 +263,7 @@ output (swing) and the fold and SRCx poles (loop).
 | OTA, CMFB and bias noise in hold | no higher than 95.4 uV | 94.05 uV | model, ss_hot, 2c20e0a |
 | Total sampled noise (estimate from .noise) | no higher than 112.1 uV (row noise 120 uV) | 110.94 uV, kT/C 58.84 uV | model, ss_hot, 2c20e0a |
 | Hold loop phase margin | 65 deg by design (row 55 deg) | 86.65 deg at ss_hot, 86.51 deg at ff_cold | loop, ss_hot and ff_cold, 7b23038 |
-| Common-mode loop phase margin, hold / track | 65 deg by design (row 55 deg) | 86.23 / 87.42 deg at ss_hot, 84.36 / 85.79 deg at ff_cold | loop, ss_hot and ff_cold, 7b23038 |
+| Common-mode loop phase margin, hold / track | 65 deg by design (row 55 deg) | 87.42 / 86.22 deg at ss_hot, 85.78 / 84.35 deg at ff_cold (loop prints hold first) | loop, ss_hot and ff_cold, 7b23038 |
 | DC gain, outputs at VCM | 72 dB | 74.06 tt, 74.56 ss_cold, 74.24 ss_hot, 73.17 ff_cold dB | swing, `--at vpk=0,0.6,0.8`, each corner, 7b23038 |
 | DC gain, +-0.6 V held | 66 dB | 73.23 tt, 73.88 ss_cold, 71.41 ss_hot, 72.74 ff_cold dB | the same runs |
 | DC gain, +-0.8 V held | 66 dB, carried to the new extremes | 71.75 tt, 72.64 ss_cold, 62.76 ss_hot (misses by 3.2 dB), 72.14 ff_cold dB | the same runs |
@@ -271,6 +271,8 @@ output (swing) and the fold and SRCx poles (loop).
 | Pole at SRCx | far above the crossover | 28.3 MHz at ss_hot, 30.8 MHz at ff_cold | the same runs |
 | Output common mode in track | within 30 mV of VCM (row output_cm) | 6.73 mV at ff_cold (7.22 mV before the rework), and 0.902-0.906 V in hold at the four corners | function, ff_cold, 7b23038, and swing |
 | Start-up, held error 100 us after the supply ramp | 2.3 mV (row startup) | 0.1411 mV at ff_cold, the worst of the four corners (tt 0.1287, ss_cold 0.1215, ss_hot 0.1355 mV) | startup, each corner, 7b23038 |
+| Bias generator current, IBIAS excluded | 3.0 uA (architecture, supply current at tt) | 3.12 uA (2.63 uA before the rework): the VBNC and VBPC replicas, 0.12 uA over (doc/failures.md) | loop (op), tt, whole run of 16e5f2d |
+| Supply current at tt | 17.2 uA by budget, 25 uA (row supply_current) | 17.55 uA (16.70 uA before) | supply, tt, whole run of 16e5f2d |
 | Supply rejection | no row reads it | not measured | |
 
 The offset bench gives the whole circuit's offset only. To split it, a scratch deck held the OTA
