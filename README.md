@@ -253,24 +253,26 @@ the pending list.
 
 The range at 1.62 V (doc/range.md) is the widest differential peak at which the model's SNDR
 stays at 60 dB or more, the summing node stays 150 mV above VSS at 10 % over it, and every
-OTA device keeps 50 mV of saturation margin, at ss_cold and at ss_hot. `make range` on
-2c20e0a (extracted core, reltol 1e-5) gives 0.81 V, so the +-0.8 V target is met:
+OTA device keeps 50 mV of saturation margin, at ss_cold and at ss_hot. `make range` on a
+clean clone of 16e5f2d (extracted core, reltol 1e-5) gives 0.81 V, so the +-0.8 V target is met:
 
 | circuit | ss_cold | ss_hot | range_v | binds |
 |---|---|---|---|---|
 | gate S1 alone, first bias (b3f895c, schematic) | 0.63 V, floor | 0.58 V, OTA swing | 0.58 V | OTA's PMOS cascode at ss_hot |
 | S1 with Msw, VCMI at 10/18 of VCM, triode bias at 7 um (e23b42c) | 0.73 V, floor | 0.62 V, OTA swing | 0.62 V | OTA's PMOS cascode at ss_hot |
 | two-step S2, OTA output stage and replica cascode biases, 5 V bootstrap devices (2c20e0a) | 0.86 V, floor | 0.81 V, OTA swing | 0.81 V | OTA's NMOS cascode on the low output at ss_hot |
+| the same with the bootstrap's last sizing (16e5f2d) | 0.84 V, floor | 0.81 V, OTA swing | 0.81 V | OTA's NMOS cascode on the low output at ss_hot |
 
 Two changes made the step. The OTA's output stage now has PMOS cascodes of 6 units of
 W/L 16/1 um a side deep in weak inversion and branch sources of 6 units of 2.5/2 um, with both
 cascode biases taken from replicas of the devices they protect; its noise in hold at ss_hot
-is 94.05 uV (95.4 uV before) and the total 110.94 uV, the phase margin in hold 86.65 deg at
-ss_hot, and every device keeps 50 mV at 0.8 V at a quarter of IBIAS too. The DC gain with
+is 94.07 uV (95.4 uV before) and the total 110.95 uV, the phase margin in hold 86.65 deg at
+ss_hot (whole run of 16e5f2d), and every device keeps 50 mV at 0.8 V at a quarter of IBIAS too. The DC gain with
 +-0.8 V held falls to 62.76 dB at ss_hot, 3.2 dB under the 66 dB design figure, which the
-model's 92.08 dB without noise there absorbs (doc/failures.md). S2 now closes in two steps, a
-weak PMOS on PH2B and the main switch on a local phase 64-188 ns later, which raised the
-floor at 0.88 V from 118.86 to 175.73 mV at ss_cold and keeps the hold window, the
+model's 92.04 dB without noise there absorbs (doc/failures.md). S2 now closes in two steps, a
+weak PMOS on PH2B and the main switch on a local phase 61-181 ns later, which raised the
+floor at 0.88 V from 118.86 to 175.73 mV at ss_cold (166.65 mV with the bootstrap's last
+sizing, whole run of 16e5f2d) and keeps the hold window, the
 non-overlap and the time to the SAR's read within their rows (doc/range.md). The rows range_sndr,
 range_sum_floor (at 0.88 V) and range_ota_swing hold the three conditions at 0.8 V at every
 corner.

@@ -107,12 +107,12 @@ the restart is good (Restart after a clock stop).
 | Input switch on-resistance, mean | 0.6-1.2 V a side | 46.0 | 71.2 | 118.3 | Ohm | extracted sampler, ron bench |
 | The same, peak to edge | 0.6-1.2 V a side | 1.29 | 2.25 | 11.74 | Ohm | extracted sampler, ron bench |
 | SNDR without noise | 0.6 V peak, 95.117 kHz | 98.17 | 104.63 | 105.24 | dB | model, model bench |
-| Widest input peak at 1.62 V | model SNDR >= 60 dB, summing node >= 150 mV at 10 % over, OTA saturated by >= 50 mV | | 0.81 | | V | ss_cold and ss_hot, `make range` on 2c20e0a (doc/range.md) |
+| Widest input peak at 1.62 V | model SNDR >= 60 dB, summing node >= 150 mV at 10 % over, OTA saturated by >= 50 mV | | 0.81 | | V | ss_cold and ss_hot, `make range` on 16e5f2d (doc/range.md) |
 
 Before the switch the gate alone gave a mean of 568 Ohm and 587 Ohm peak to edge at ss_cold,
 and 70.79 dB without noise there (model bench on 9816f1b). Above the widest peak the OTA's
 NMOS cascode on the low output leaves saturation first, at ss_hot (47.55 mV of margin at
-0.82 V); the summing-node floor binds next, at 0.87 V at ss_cold. The range was 0.62 V before
+0.82 V); the summing-node floor binds next at ss_cold, where it falls below 150 mV at 0.85 V. The range was 0.62 V before
 the OTA's output stage was reworked and S2 was split into two steps (doc/range.md).
 
 ## Block ports

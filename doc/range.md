@@ -42,19 +42,41 @@ bench.
 
 range_v is 0.81 V, and the +-0.8 V target is reached at both corners. The OTA's swing at
 ss_hot binds: the NMOS cascode on the low output keeps 52.49 mV at 0.81 V and 47.55 mV at
-0.82 V. At ss_cold the summing-node floor binds next, at 0.86 V. The model's SNDR does not bind
-anywhere in the sweep. Three changes made the step from 0.62 V: the OTA's output stage and its
+0.82 V. At ss_cold the summing-node floor binds next, at 0.84 V (0.86 V on 2c20e0a, before the
+bootstrap's last sizing). The model's SNDR does not bind anywhere in the sweep. Three changes made the step from 0.62 V: the OTA's output stage and its
 cascode biases (below), and a two-step S2 that makes the kick at the flip smaller (below). The
-5 V devices that went into the bootstrap in the same step (doc/boot.md) do not move the range.
+5 V devices that went into the bootstrap in the same step (doc/boot.md) do not move range_v;
+their last sizing (6a77108) lowered the floor at the flip by 9 to 10 mV at ss_cold, which moved
+that corner's own limit from 0.86 to 0.84 V. Why the bootstrap moves the floor was not looked
+into.
 
 | circuit | ss_cold | ss_hot | range_v | binds |
 |---|---|---|---|---|
 | gate S1 alone, first bias (commit b3f895c, schematic, (b) and (c)) | 0.63 V, floor | 0.58 V, OTA swing | 0.58 V | OTA swing at ss_hot |
 | gate S1 with Msw, first bias (schematic, (b) and (c)) | 0.65 V, floor | 0.58 V, OTA swing | 0.58 V | OTA swing at ss_hot |
 | gate S1 with Msw, VCMI at 10/18 of VCM, xpbpt L = 7 um (extracted core, all three) | 0.73 V, floor | 0.62 V, OTA swing | 0.62 V | OTA swing at ss_hot |
-| two-step S2, reworked OTA output stage, bootstrap with 5 V devices (extracted core, all three) | 0.86 V, floor | 0.81 V, OTA swing | 0.81 V | OTA swing at ss_hot |
+| two-step S2, reworked OTA output stage, bootstrap with 5 V devices (commit 2c20e0a, extracted core, all three) | 0.86 V, floor | 0.81 V, OTA swing | 0.81 V | OTA swing at ss_hot |
+| the same with the bootstrap's last sizing (commit 16e5f2d, extracted core, all three) | 0.84 V, floor | 0.81 V, OTA swing | 0.81 V | OTA swing at ss_hot |
 
-The last row is `make range` (scripts/range.py -j 2) on commit 2c20e0a, 2026-12-25, with the
+The last row is `make range RANGE_FLAGS="-j 3"` on a clean clone of commit 16e5f2d,
+2026-12-25, 1158 s, with the sampler from its extraction and every other block schematic,
+reltol 1e-5:
+
+| peak | model SNDR ss_cold | model SNDR ss_hot | floor ss_cold | floor ss_hot | OTA margin ss_cold | OTA margin ss_hot |
+|---|---|---|---|---|---|---|
+| 0.60 V | 74.09 dB | 71.79 dB | 243.90 mV | 293.34 mV | 66.31 mV | 74.19 mV |
+| 0.65 V | 74.78 dB | 72.48 dB | 224.20 mV | 275.45 mV | 66.22 mV | 74.02 mV |
+| 0.70 V | 75.41 dB | 73.11 dB | 205.31 mV | 256.47 mV | 66.12 mV | 73.81 mV |
+| 0.75 V | 76.00 dB | 73.68 dB | 186.41 mV | 236.78 mV | 66.01 mV | 73.52 mV |
+| 0.80 V | 76.55 dB | 74.19 dB | 166.65 mV | 216.48 mV | 65.87 mV | 57.43 mV |
+| 0.81 V | 76.66 dB | 74.28 dB | 162.59 mV | 212.36 mV | 65.84 mV | 52.49 mV |
+| 0.82 V | 76.76 dB | 74.36 dB | 158.59 mV | 208.24 mV | 65.81 mV | 47.55 mV (fails) |
+| 0.83 V | 76.86 dB | 74.44 dB | 154.54 mV | 204.07 mV | 65.77 mV | 42.61 mV (fails) |
+| 0.84 V | 76.96 dB | 74.51 dB | 150.36 mV | 199.90 mV | 65.74 mV | 37.69 mV (fails) |
+| 0.85 V | 77.06 dB | 74.57 dB | 146.21 mV (fails) | 195.72 mV | 65.70 mV | 32.78 mV (fails) |
+| 0.90 V | 77.54 dB | 74.56 dB | 125.45 mV (fails) | 174.62 mV | 65.45 mV | 8.42 mV (fails) |
+
+The row before it is `make range` (scripts/range.py -j 2) on commit 2c20e0a, 2026-12-25, with the
 sampler from its extraction and every other block schematic, reltol 1e-5:
 
 | peak | model SNDR ss_cold | model SNDR ss_hot | floor ss_cold | floor ss_hot | OTA margin ss_cold | OTA margin ss_hot |
@@ -76,13 +98,14 @@ sampler from its extraction and every other block schematic, reltol 1e-5:
 | 0.90 V | 77.55 dB | 74.56 dB | 133.31 mV (fails) | 176.95 mV | 65.45 mV | 8.42 mV (fails) |
 
 The floor is applied at 1.1 P, so the floor column at 0.80 V is the sum bench at 0.88 V. The
-model's SNDR includes its noise estimate; without noise it reads 96.26 dB at ss_cold and
-92.08 dB at ss_hot at 0.8 V (doc/model.md).
+model's SNDR includes its noise estimate; without noise it reads 96.03 dB at ss_cold and
+92.04 dB at ss_hot at 0.8 V on 16e5f2d, and 96.26 and 92.08 dB on 2c20e0a (doc/model.md).
 
 The rows range_sndr, range_sum_floor and range_ota_swing of signoff/mosh.toml now hold the
-three conditions at 0.8 V (the floor at 0.88 V) at every corner. At tt and ff_cold the floor
-at 0.88 V reads 199.69 and 190.06 mV (`signoff sim signoff/mosh.toml sum --corner
-tt,ff_cold --at vpk=0.88`, commit 3302f99, the same circuit).
+three conditions at 0.8 V (the floor at 0.88 V) at every corner. In the whole run of 16e5f2d
+the floor at 0.88 V reads 191.98 mV at tt and 174.49 mV at ff_cold, and the OTA's smallest
+margin at 0.8 V is 52.50 mV at ff_cold (README, Results). On 3302f99, before the bootstrap's
+last sizing, the floor at tt and ff_cold read 199.69 and 190.06 mV.
 
 ### Before this step
 
