@@ -365,12 +365,12 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        limit.
      - high
      - S2 in two steps inside the sampler: a weak PMOS on PH2B closes on the PH2 edge and the
-       main switch follows on a local delayed phase (FLIP, FLIPB) 64-188 ns later; hold_window,
+       main switch follows on a local delayed phase (FLIP, FLIPB) 61-181 ns later; hold_window,
        non_overlap and output_valid measured at S2's own gates.
      - rows ``range_sum_floor`` (0.88 V), ``hold_window``, ``non_overlap``, ``output_valid``;
        ``doc/range.md``
-     - covered; the floor at 0.88 V reads 175.73 mV at ss_cold (118.86 mV before), hold_window
-       2.48291 us at ss_hot
+     - covered; in the whole run of 16e5f2d the floor at 0.88 V reads 166.65 mV at ss_cold
+       (118.86 mV before the two-step S2), hold_window 2.48299 us at ss_hot
    * - RG-2
      - Deeper weak inversion at the branch sources costs about 22 % of OTA noise power.
      - medium
@@ -378,8 +378,8 @@ test or run that covers the fix and where it stands. "Covered" means that the be
        sources of 6 x 2.5/2 um near their former inversion, cascode biases from replicas of the
        devices they protect.
      - rows ``noise``, ``range_ota_swing`` (0.8 V); the OTA's budgets in ``doc/range.md``
-     - covered; OTA noise in hold 94.05 uV and total 110.94 uV at ss_hot (95.4 and 112.1 uV
-       before); DC gain at +-0.8 V 62.76 dB at ss_hot, 3.2 dB under the 66 dB design figure
+     - covered; OTA noise in hold 94.07 uV and total 110.95 uV at ss_hot in the whole run of
+       16e5f2d (95.4 and 112.1 uV before); DC gain at +-0.8 V 62.76 dB at ss_hot, 3.2 dB under the 66 dB design figure
        (``doc/failures.md``)
    * - RG-3
      - No turn-off order built from the existing phases keeps every bootstrap device within
