@@ -236,8 +236,8 @@ The low-supply distortion falls by 27 dB, and the SNDR is set by the sampled noi
 every corner (sndr row: 71.79 dB worst, ss_hot). The same tone through the whole
 circuit on transistors (`make sine`, doc/sine.md, on e23b42c) gives 103.98 dB without noise
 at tt and 95.83 dB at ss_cold against the gate alone's 71.03 dB there; the model on that
-circuit read 0.8 dB and 3.4 dB higher. At 0.8 V peak at ss_cold (2c20e0a) the transistors
-read 92.52 dB and the model 96.26 dB. The gap at ss_cold, outside the 2 dB the two are held
+circuit read 0.8 dB and 3.4 dB higher. At 0.8 V peak at ss_cold (16e5f2d) the transistors
+read 92.42 dB and the model 96.03 dB. The gap at ss_cold, outside the 2 dB the two are held
 to, is on the pending list.
 
 The voltage across the bootstrap's devices is judged by the rows boot_stress (1.8 V devices

@@ -258,16 +258,18 @@ integral starts a decade lower.
 The test tone was also run through the whole circuit on transistors, 1024 coherent samples
 after 12 warm-up periods, by `make sine` (doc/sine.md). A transient has no device noise, so
 its SNDR is set beside the model's SNDR without noise at the same corners. With the
-bootstrapped switch the transistors ran at tt and ss_cold only (commit e23b42c, the circuit
-of the Results); the model's figures are those of the Results' run.
+bootstrapped switch the transistors ran at tt and ss_cold only at 0.6 V peak (commit
+e23b42c), beside the model bench's figures on the same circuit (clean-clone run of 1774174),
+and at ss_cold at 0.8 V peak on 16e5f2d, the commit of the Results, beside that run's model.
 
 | Corner | Transistors, SNDR without noise | HD3 | Model, SNDR without noise | HD3 | Difference |
 |---|---|---|---|---|---|
 | tt (1.8 V, 27 C) | 103.98 dB | -104.08 dBc | 104.78 dB | -104.79 dBc | 0.80 dB |
 | ss_cold (1.62 V, -40 C) | 95.83 dB | -96.04 dBc | 99.23 dB | -99.51 dBc | 3.40 dB |
+| ss_cold, 0.8 V peak (16e5f2d) | 92.42 dB | -92.71 dBc | 96.03 dB | -96.47 dBc | 3.61 dB |
 
-At ss_cold the model reads 3.4 dB better than the transistors, outside the 2 dB they are
-held to; the cause was not found and the gap is on the pending list. With the gate alone
+At ss_cold the model reads 3.4 dB (0.6 V) and 3.6 dB (0.8 V) better than the transistors,
+outside the 2 dB they are held to; the cause was not found and the gap is on the pending list. With the gate alone
 (before the switch) the two agreed within 0.5 dB at tt, ss_cold and ss_hot (71.03 dB on
 transistors and 70.79 dB from the model at ss_cold).
 

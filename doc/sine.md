@@ -149,6 +149,27 @@ The transistors stay 32 dB clear of the specification's 60 dB before noise, and 
 SNDR with its noise estimate at this peak is 76.56 dB. The model reads 3.7 dB better than the
 transistors here, against 3.4 dB at 0.6 V, so the gap grows only a little with the peak.
 
+The bench then ran once more at the same peak and corner on the circuit with the bootstrap's
+last sizing, the commit of the README's whole run: `signoff sim long/long.toml sine --corner
+ss_cold --at vpk=0.8 --out build/signoff/sine-080` on a clean clone of commit 16e5f2d,
+2026-12-25, sampler extracted, reltol 1e-5, 2695 s of analysis (2831 s wall, beside other
+runs). The model's figures are those of the range_sndr row at ss_cold in the whole run of the
+same commit (doc/model.md).
+
+| Figure | ss_cold, transistors, 16e5f2d | ss_cold, model, 16e5f2d |
+|---|---|---|
+| SNDR, noise-free | 92.42 dB | 96.03 dB |
+| HD3 | -92.71 dBc | -96.47 dBc |
+| HD5 | -104.73 dBc | -106.72 dBc |
+| HD7 | -114.96 dBc | |
+| noise and distortion, rms | 13.54 uV | |
+| held tone, peak | 799.71 mV | |
+| gain, held tone / input tone | 0.99964 | |
+| common-mode drift over the last warm-up period (check, below 1 mV) | 0.20 mV | |
+
+The last sizing moved the transistors by 0.10 dB and the model by 0.23 dB, and the gap is
+3.6 dB. The third harmonic, which sets both figures, is 3.8 dB apart, so the gap lies there.
+
 ## The gap at ss_cold: the level at the start of track
 
 The missing term is taken to grow with the tone's frequency, as the tracking terms do; those
