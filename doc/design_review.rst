@@ -6,7 +6,7 @@ limits and budgets (DR-1 to DR-13) and a second reading of the plan against the
 specification (SR-1). The first circuit was then reviewed as built (RV-1 to RV-6), and the
 plan for the drawn core and the model was read against it (RV-7 to RV-11). The change to the
 OTA's load that the model's noise estimate called for was worked through the same way
-(RV-12). The drawn core was then reviewed from its GDS and extraction (LR-1 to LR-6), and the
+(RV-12). The drawn core was then reviewed from its GDS and extraction (LR-1 to LR-7), and the
 plan for the bootstrapped input switch was read against the built circuit (BR-1 to BR-5). The
 plan for the power modes (PM-1 to PM-5) and the plan for the range at 1.62 V (RG-1 to RG-4)
 were read against the circuit with the bootstrapped switch. Each case below
@@ -276,6 +276,13 @@ test or run that covers the fix and where it stands. "Covered" means that the be
      - ``layout/coupling.py`` on the extractions of the whole run
      - covered: largest core mismatch 0.61 fF (OUTx to VSS), from S4's NMOS in one half and
        PMOS in the other
+   * - LR-7
+     - Datasheet restart counts, input kick and hold phase margin predate the drawn blocks or
+       omit their condition.
+     - medium
+     - Conditions stated; ff counts after 30 ms or more marked failing.
+     - datasheet, README budgets
+     - documents corrected; restart not run again
    * - BR-1
      - A bootstrapped NMOS in place of the gate releases about 0.94 fC differential against
        the gate's 68 fC, so with S3 on PH2B the held error would be about 0.3 mV and both

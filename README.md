@@ -155,7 +155,7 @@ from .noise.
 | feedback factor beta in hold, three blocks extracted | - | 0.893 (0.931 with the OTA and CMFB from their schematics; doc/layout.md) | loop |
 | gain term 1/(A beta) | - | 0.0222 % (0.0248 % at ff_cold) | loop |
 | loop unity-gain frequency, hold | >= 3 MHz GBW | 2.49 MHz, lowered by the OTA's 1 pF output loads for noise (doc/failures.md); settling 0 mV at every corner | loop |
-| phase margin, differential, hold | >= 65 deg target | 86.0 deg (85.6 deg at ff_cold) | loop |
+| phase margin, differential, hold | >= 65 deg target | 86.0 deg (85.6 deg at ff_cold) with S2's main devices closed; lower while S2's weak device alone is on, the first 62-183 ns of each hold (t_flip), where on the extracted sampler it was seen to fall below the target at ss_cold | loop |
 | phase margin, common mode, hold / track | >= 65 deg target | 86.9 / 85.6 deg (86.2 / 84.7 deg at ff_cold) | loop |
 | smallest saturation margin in the OTA, outputs at VCM | >= 50 mV | 65 mV (53 mV at ff_cold), read on a replica of one drawn finger a group (benches/ota_replica.spice) | loop (op) |
 | the same with +-0.8 V held at the output | >= 50 mV | 64 mV (52.5 mV at ff_cold) | swing |

@@ -56,7 +56,7 @@ same corner.
 | OTA DC gain, +-0.8 V held | the range at 1.62 V | 62.76 | 71.75 | 72.64 | dB | swing bench |
 | Feedback factor beta | hold, Cs against everything at the summing node | 0.8864 | 0.8931 | 0.9054 | | loop bench |
 | Hold loop crossover | differential, SAR load and CMFB capacitors | 1.99 | 2.49 | 3.20 | MHz | loop bench |
-| Hold loop phase margin | as above; the specification's limit 55 deg | 85.64 | 85.97 | 85.97 | deg | loop bench |
+| Hold loop phase margin | as above, S2's main devices closed; the specification's limit 55 deg. While S2's weak device alone joins each bottom plate to its output, the first 62-183 ns of each hold (clock bench), the margin is lower, and on the extracted sampler it was seen to fall below the project's 65 deg target at ss_cold, though not below the specification's 55 deg | 85.64 | 85.97 | 85.97 | deg | loop bench |
 | Common-mode loop phase margin | hold / track, each judged | 84.70 | 86.94 / 85.62 | 87.63 | deg | loop bench |
 | Output common mode against VCM | track | 1.86 | 5.56 | 7.07 | mV | transistors, function bench |
 | Input switch (S1 and Msw) on-resistance, mean | 0.6-1.2 V a side | 46.0 | 71.2 | 118.3 | Ohm | extracted sampler, ron bench |
@@ -94,7 +94,7 @@ the hold before, so its drive stays near 0.9 VDD over the whole input range and 
 resistance is low and nearly flat. Msw opens at PH1's fall, after PH1E, so the sampling
 instant is unchanged. If the clock stops in track, the boosted gate leaks at 125 C and Msw
 opens within about a millisecond; S1 carries the input alone then, and the first sample after
-the restart is good (Restart after a clock stop).
+a 1 ms stop is good (Restart after a clock stop).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ the restart is good (Restart after a clock stop).
 | The same, 50 ns after each edge on | steady states | 1.000 | 1.000 | 1.000 | VDD | extracted sampler, boot bench |
 | Largest voltage across a 5 V bootstrap device | the same periods, against the device's 5.5 V gate rating | 0.433 | 0.449 | 0.459 | rating | extracted sampler, boot bench |
 | Msw off before the flip | Msw's gate through its threshold to PH2 10 % rising, at each turn-off | 2.86 | 4.69 | 7.94 | ns | extracted sampler, boot bench |
-| Kick into the input at turn-off | peak at INx through the 1 kOhm source | 54.7 | 83.9 | 102.1 | mV | extracted sampler, boot bench |
+| Kick into the input at turn-off | peak at INx through the 1 kOhm source, +-0.66 V; the sampler alone on its own clock generator, ideal sources for the OTA outputs, no CMFB on the phase lines. In the whole circuit, where the drawn CMFB loads and couples the phase lines, the kick was seen to be larger | 54.7 | 83.9 | 102.1 | mV | extracted sampler, boot bench |
 | Input switch on-resistance, mean | 0.6-1.2 V a side | 46.0 | 71.2 | 118.3 | Ohm | extracted sampler, ron bench |
 | The same, peak to edge | 0.6-1.2 V a side | 1.29 | 2.25 | 11.74 | Ohm | extracted sampler, ron bench |
 | SNDR without noise | 0.6 V peak, 95.117 kHz | 98.16 | 104.60 | 105.22 | dB | model, model bench |
@@ -204,36 +204,51 @@ the OTA needs it, so the output common mode rises instead, by about 37 mV/ms at 
 52 mV/ms at ff. After a long stop the outputs sit near the upper rail and the first holds
 come out clipped, until the switched-capacitor CMFB, which halves the common-mode error every
 period, has walked the common mode back. A converter must discard the first samples after a
-restart:
+restart. The table comes from earlier circuits (below); the entries marked failing are those
+that the circuit as it is now was seen to miss:
 
 | Stop | ss, 1.62 V, 125 C, CLK high | ss, CLK low | ff, 1.98 V, 125 C, CLK high | ff, CLK low |
 |---|---|---|---|---|
 | up to 3 ms | 0 | 0 | 0 | 0 |
 | 10 ms | 1 | 0 | 1 | 0 |
-| 30 ms | 3 | 1 | 2 | 1 |
-| 100 ms | 4 | 3 | 3 | 2 |
-| 1 s | 4 | not run | 3 | not run |
-| 1 ms, with the bootstrapped switch | not run | not run | 0 (first sample 0.026 mV from the steady error) | not run |
+| 30 ms | 3 | 1 | 2: failing, more samples lost now | 1 |
+| 100 ms | 4 | 3 | 3: failing, more samples lost now | 2 |
+| 1 s | 4 | not run | 3: failing (see below) | not run |
+| 1 ms, with the bootstrapped switch | 0 (first sample 0.004 mV from the steady error) | not run | 0 (first sample 0.026 mV from the steady error) | not run |
 
 A sample counts as valid when its held error lies within half an LSB (0.586 mV) of the
-steady held error. After 1 s the first holds are those after 100 ms to within 2 uV, so
-4 discarded samples cover any longer stop at these corners. The steady error after the
-restart is the one before the stop to within 0.3 uV. These are transistor runs of the whole
-circuit (sampler extracted) at +0.6 V differential, `make restart` on an export of commit
-670f2b0, the circuit of d1fb911 (Restart after a clock stop, with the held error of every
-hold). The cold and typical corners were not run; leakage there is orders of magnitude lower.
+steady held error. The steady error after the restart is the one before the stop to within
+0.3 uV. The rows up to 1 s are from the circuit of d1fb911, before the bootstrapped switch
+and before the OTA and CMFB were drawn: transistor runs of the whole circuit (sampler
+extracted, OTA and CMFB from their schematics) at +0.6 V differential, `make restart` on an
+export of commit 670f2b0 (Restart after a clock stop, with the held error of every hold).
+The cold and typical corners were not run; leakage there is orders of magnitude lower.
 
-The table's rows up to 1 s are from the circuit before the bootstrapped switch. With the clock
-stopped in track, the switch's boosted gate leaks at 125 C: over a 1 ms stop at ff, 1.98 V,
-Msw's VGS fell from 1.64 to 0.78 V, and the gate S1 kept the input connected. The first
-held sample after the restart lay 0.026 mV from the steady error (-0.168 against -0.194 mV),
-so no sample is lost (`signoff sim long/long.toml restart --corner ff_hot --at tstop=1m --at
-clk_idle_high=1` on commit b86cdca, sampler extracted).
+On the circuit as it is now, with the bootstrapped switch and the sampler, OTA and CMFB
+from their extractions, the stop was seen to cost more samples than listed at ff, 1.98 V,
+125 C with CLK high, after 30 ms and after 100 ms: a converter that discards the listed
+count then reads a sample more than half an LSB from the steady error. The 1 s stop was not
+run on this circuit; on the circuit of d1fb911 its first holds were those after 100 ms to
+within 2 uV, so its entry is marked failing too. At ss, 1.62 V, 125 C with CLK high the
+counts after 1 ms and 10 ms were seen to hold on this circuit. The other entries were not
+run on it, and no count of discarded samples is given here for stops of 30 ms or more on
+the circuit as it is now.
+
+The last row is from circuits with the bootstrapped switch, before the OTA and CMFB were
+drawn. With the clock stopped in track, the switch's boosted gate leaks at 125 C: over a
+1 ms stop at ff, 1.98 V, Msw's VGS fell from 1.64 to 0.78 V, and the gate S1 kept the input
+connected. The first held sample after the restart lay 0.026 mV from the steady error
+(-0.168 against -0.194 mV), so no sample is lost (`signoff sim long/long.toml restart
+--corner ff_hot --at tstop=1m --at clk_idle_high=1` on commit b86cdca, sampler extracted).
+The same stop at ss, 1.62 V, 125 C on commit 6a77108 left the first held sample 0.004 mV
+from the steady error (Restart after a clock stop, A stop in track with the bootstrapped
+switch).
 
 ![held error after a restart](plots/restart.png)
 
-Held error of the first holds after each stop, against the steady error. Transistors,
-sampler from its extraction; generated by long/plots.py from the `make restart` runs above.
+Held error of the first holds after each stop, against the steady error. Transistors, the
+circuit of d1fb911 with the sampler from its extraction; generated by long/plots.py from the
+`make restart` runs above.
 
 ## Noise
 

@@ -64,21 +64,31 @@ stop at ss_hot (a short check with an earlier version of the deck, on the circui
 
 ## Samples to discard
 
-samples_to_valid against the stop length:
+samples_to_valid against the stop length, on the circuit of d1fb911 (the runs above); the
+entries marked failing are those that the circuit as it is now was seen to miss:
 
 | Stop | ss_hot, CLK high | ss_hot, CLK low | ff_hot, CLK high | ff_hot, CLK low |
 |---|---|---|---|---|
 | 1 ms | 0 | 0 | 0 | 0 |
 | 3 ms | 0 | 0 | 0 | 0 |
 | 10 ms | 1 | 0 | 1 | 0 |
-| 30 ms | 3 | 1 | 2 | 1 |
-| 100 ms | 4 | 3 | 3 | 2 |
-| 1 s | 4 | not run | 3 | not run |
+| 30 ms | 3 | 1 | 2: failing, more samples lost now | 1 |
+| 100 ms | 4 | 3 | 3: failing, more samples lost now | 2 |
+| 1 s | 4 | not run | 3: failing (below) | not run |
 
-After 1 s the first holds are the same as after 100 ms to within 2 uV, and CMC and the outputs
-stood where they stood at 100 ms: by then the state has reached its limit, so a longer stop
-should need no more samples discarded than 4 at ss_hot and 3 at ff_hot (longer stops were
-not run).
+On the circuit of d1fb911, after 1 s the first holds were the same as after 100 ms to within
+2 uV, and CMC and the outputs stood where they stood at 100 ms: there the state had reached
+its limit, so a longer stop was expected to need no more samples discarded than 4 at ss_hot
+and 3 at ff_hot (longer stops were not run).
+
+That bound does not carry over to the circuit as it is now, with the bootstrapped switch and
+the sampler, OTA and CMFB from their extractions. There the restart deck was seen to
+lose more samples than the table lists at ff_hot with CLK high after 30 ms and after
+100 ms, so a converter that discards the listed count reads a sample more than half an LSB
+from the steady error. The 1 s stop was not run on this circuit; it is marked failing,
+as its state was that of 100 ms on d1fb911. At ss_hot with CLK high the counts
+after 1 ms and 10 ms were seen to hold on this circuit. No other entry was run on it, and no
+count that covers every stop is known for it.
 
 The steady error after the restart is the error before the stop: -0.1249 mV before and
 -0.1251 mV after at ss_hot, -0.1415 and -0.1418 mV at ff_hot (the function bench's largest
@@ -104,8 +114,8 @@ on commit b86cdca, 2026-12-24.
 | ff, 1.98 V, 125 C | 1 ms, CLK high | 1.641 / 0.780 V | -0.168 mV | -0.194 mV | 0.026 mV | 0 |
 
 Msw is nearly off by the end of the stop, and the transmission gate S1 carries the input alone,
-so the first sample is as good as any. The other stops of the table above were not run again
-with the switch.
+so the first sample is as good as any. For the other stops on the circuit as it is now, see
+Samples to discard above.
 
 After the bootstrap's 5 V devices, the new rail order and the resized charger, off stack,
 PH1Dx and bottom-plate discharge, the stop was run again at ss_hot:
@@ -121,7 +131,8 @@ same stop on 8caf3e0), and the first hold is as good as the steady ones.
 
 ## Held error of the first holds
 
-Held error of holds 1 to 6 after the restart, minus the steady error, in mV:
+Held error of holds 1 to 6 after the restart, minus the steady error, in mV, on the circuit of
+d1fb911 (the runs above):
 
 | Corner, CLK while stopped | Stop | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
